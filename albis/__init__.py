@@ -1,0 +1,1 @@
+"""ALBIS measurement code."""
