@@ -1,14 +1,26 @@
 # ALBIS make targets
 
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := albis_bias albis_fda albis_fda_rnet albis_ni albis_ni_rnet
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/albis.toml
+RUNS := build/signoff/albis.sim.pulse/spec
 AMP ?= 0.35
 CORNER ?= tt
 
-.PHONY: netlist symbols gmid typ pulse test clean
+.PHONY: venv netlist symbols gmid typ pulse test clean
+
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -27,9 +39,23 @@ symbols:
 	  (cd xschem && HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -n -q -x --command 'xschem make_symbol; exit' $$cell.sch) || exit 1; \
 	done
+	rm -rf xschem/simulations
 
-gmid:
+gmid: venv
 	$(PYTHON) -m albis.gmid --out build/gmid --corner tt
+
+# The pulse row expects 0.35 V, so other amplitudes end with a missed limit: read the figures
+pulse: venv netlist
+	-signoff sim $(CONFIG) pulse --corner $(CORNER) --at amp=$(AMP)
+
+typ: venv netlist
+	signoff sim $(CONFIG) pulse --corner tt
+	$(PYTHON) -m albis.plot $(RUNS)/pulse/tt/pulse.raw doc/typ_pulse.png \
+	  --title "ALBIS, 0.35 V pulse, tt, schematic (make typ)"
+
+test: venv netlist
+	$(PYTHON) -m pytest -v tests
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

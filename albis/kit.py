@@ -49,7 +49,10 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def leaf(cell, netlists="build/netlist"):
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def leaf(cell, netlists=ROOT / "build/netlist"):
     """A leaf netlist from xschem, with its top .subckt and .ends restored."""
     path = Path(netlists, f"{cell}.spice")
     if not path.is_file():

@@ -1,0 +1,33 @@
+ALBIS pulse response
+.include ../spice/albis.spice
+.include fixture.spice
+.option method=gear reltol=1e-4
+
+.param amp=0.35 tstart=2u
+
+vsupply vdd 0 {vdd}
+iref 0 iref 10u
+bfe fe 0 v = {vfe} + {amp} * crrc4(time - {tstart})
+xdut in inref vblp vbln iref outp outn vdd 0 albis
+
+.control
+save v(outp) v(outn) v(fe) v(vdd) i(vsupply)
+tran 2n 4.5u
+
+* quiescent power before the pulse
+let supply_power = -v(vdd) * i(vsupply)
+meas tran power_w avg supply_power from=1.2u to=1.9u
+let power_mw = power_w * 1e3
+print power_mw
+
+* differential step
+let vdiff = v(outp) - v(outn)
+meas tran vdiff_base avg vdiff from=1.5u to=1.95u
+meas tran vdiff_max max vdiff from=2u to=4.5u
+let vdiff_peak = vdiff_max - vdiff_base
+print vdiff_peak
+
+meas tran outp_base avg v(outp) from=1.5u to=1.95u
+meas tran outn_base avg v(outn) from=1.5u to=1.95u
+write pulse.raw v(outp) v(outn) v(fe)
+.endc

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the
+specification and the plan. Each finding below came with a failing case worked by
+hand from the kit's model files. The table gives the fix taken and the testbench or
+run that covers it. The rows named in the last column are the specification's rows
+in ``signoff/albis.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 2 kOhm input resistors the fixed 1 kOhm front-end source is half the
+       input resistor, so rppd at wcs and bcs moves the gain to 2.08 and 1.93
+       (limit 1.94 to 2.06) and the function row to 0.675 V at ff_hot.
+     - high
+     - The FDA resistors are 5 kOhm, with 4 kOhm of rppd on IN, so the fixed
+       1 kOhm is a fifth of the input resistor and the spread is about 1.5%.
+       The ac testbench refers gain to the front end's source voltage, not to the IN pin.
+     - Rows gain and function at the four corners (benches ``ac`` and ``pulse``),
+       and the crossing run with passives against transistors.
+   * - 2
+     - At 3.0 V, ss, -40 C, with both FDA outputs near 2.7 V, the summing nodes sit
+       near 1.95 V and the input pair is off. The fold sinks pull the first-stage
+       nodes low and the class-AB stage can hold the outputs high. A supply ramp
+       passes through this state, and with a cascoded tail a pulse of twice full
+       scale reaches it.
+     - high
+     - Plain tails. The CMFB controls most of the fold-sink current, so it alone
+       can pull the outputs down from the rail.
+     - Row startup (bench ``startup``): supply and IREF ramp through a series
+       diode, outputs and FDA outputs started at VDD, and a pulse of twice full
+       scale, at every corner. A case that never settles prints no value and
+       fails the row.
+   * - 3
+     - VBLN sources and VBLP sinks about 105 uA at rest, and INREF carries up to
+       35 uA. With 100 Ohm behind each pin the gain loses about 2.5% and each
+       baseline moves about 10 mV, while a testbench that measures against the pin
+       node reads 0 mV.
+     - medium
+     - Every testbench drives INREF, VBLP and VBLN through 10 Ohm and measures the
+       baselines against the sources' set values. The datasheet states each pin's
+       current and largest source impedance.
+     - Rows baseline_p, baseline_n, gain and function (shared fixture
+       ``benches/fixture.spice``).
+   * - 4
+     - The differential output contains VBLN - VBLP at a gain of 1 and INREF at a
+       gain of 2, so 100 nV/rtHz on each pin adds about 450 uV, which ideal pin
+       sources never show.
+     - medium
+     - The datasheet asks for 15 nV/rtHz or less on each pin. The noise row holds
+       the converter's own noise with its 1 kOhm source.
+     - Bench ``noise`` prints vn_pins_uv with 15 nV/rtHz on each pin, beside vn_uv.
+   * - 5
+     - Read as hundreds, the input pairs' W/L puts IC near 10 and the chain's
+       -3 dB point near 6.4 MHz. Sized right (W/L near 2000), each gate is 1.5 to
+       3 pF, and on 2 to 2.5 kOhm that pole costs 25 to 31 deg that the plan
+       had not counted.
+     - medium
+     - FDA pair at IC near 1 from gm/ID tables, NI pair at IC 3 to 5, lead
+       capacitors across the feedback resistors, CMFB crossover at 20 MHz or
+       below, and a phase-margin budget that counts the summing node, output and
+       folding poles.
+     - Rows pm_fda, pm_cm, pm_nip, pm_nin and bandwidth at the four corners
+       (benches ``loop_fda``, ``loop_ni`` and ``ac``, Tian probes at the amplifier
+       output pins), and the crossing run at ff, -40 C.
+   * - 6
+     - The FDA offset reaches each output at a gain of 2, not 1. Corrected, mean
+       plus 3 sigma is 26 mV, and a 3 sigma estimate from 30 samples scatters by
+       13%.
+     - medium
+     - 1 mV of input offset sigma for each amplifier (mirrors and fold sinks at L
+       of 1 um or more and WL of 100 um2 or more, CMFB pair at 50 um2 or more), and
+       a design target of 22 mV.
+     - Rows baseline_p and baseline_n, 30 fixed-seed samples at each corner
+       (bench ``baseline``).
+   * - 7
+     - 120 whole-converter baseline samples, each from a supply ramp, take 150 to
+       180 CPU minutes, past the CI limit on two cores.
+     - medium
+     - The baseline testbench starts from an operating point and runs 2 us with
+       four saved nodes. Faults aim at short testbenches.
+     - ``.ci/run`` prints its own run time.
+   * - 8
+     - With VDD near 0 and the pins at their levels, about 0.5 mA flows through the
+       networks into the output PMOS drain diodes and VDD, so a regulator that
+       can't sink current lets VDD float near 1 V.
+     - low
+     - The datasheet states the sequencing rule (inputs below VDD + 0.3 V while
+       unpowered).
+     - Row startup: the supply ramps through a series diode with the pins driven
+       from the start.

@@ -1,0 +1,35 @@
+# Design failures
+
+Each failure met while the first cut of the converter was built, with its cause and fix. Figures are from schematic simulations at the corner named.
+
+## albis_fda
+
+**Output common mode 34 mV off (tt).** The CMFB mirror diode sat at 0.8 V of VDS while the fold sinks it drives sat at 0.33 V, so the mirrored current was off by the sinks' output conductance. A cascode on the diode brought the error to 3.8 mV, and a fixed-sink diode fed through matched cascodes brought it to about 1 mV.
+
+**Output common-mode sigma 3.7 mV (tt, mismatch).** Sink-current mismatch is divided by the CMFB transconductance, which the 20 MHz limit on the common-mode crossover holds to 0.36 mS. On the converter this gave a baseline mean plus 3 sigma of 48 mV against 30 mV. A slow common-mode servo (a 5 uA OTA integrating on 4 pF, driving 5 uA trim sinks, crossover near 400 kHz) brought the sigma to 0.6 to 0.75 mV.
+
+**Servo windup.** After the outputs were released from VDD the common mode sat 36 mV low for 2.8 us, because the servo had integrated to its rail. The nominal trim current was reduced to 5 uA, so the windup error is about 20 mV, inside the 30 mV settling window.
+
+**Input offset 1.95 mV at L = 0.5 um (tt, mismatch).** The kit's fixed 3 nm length mismatch alone gives about 0.95 mV a device at that length. The pair was lengthened to 0.7 um at the same W/L, which gives 0.8 mV.
+
+**1/f corner near 300 kHz.** The CMFB-controlled sinks at L = 1 um dominated the flicker noise. At L = 3 um the corner is about 38 kHz, still above the 10 kHz aim. The input pair alone gives about 14 kHz. Integrated from 10 kHz to 10 MHz the excess is small.
+
+**Common-mode phase margin 45 to 50 deg.** VCMS carried 1.3 pF of CMFB and servo gates against 0.5 pF of bypass across RS. A smaller CMFB pair and 0.75 pF of bypass give 61 to 66 deg.
+
+## albis_ni
+
+**Cascode bias in triode.** The first self-cascode bias stacks had bottom devices that were too narrow, which left M10 at 35 mV of VDS and the fold nodes at 0.66 V. M26 was widened from 2 to 8 um and M23 set to 2.2 um.
+
+**Fold-sink headroom.** After the pair and sinks were enlarged the sinks had only 30 to 50 mV above saturation at ss_cold and ff_hot. Narrowing M23 raised the fold nodes to 0.41 V, which leaves 0.1 V or more at every corner.
+
+**Phase margin 62 to 64 deg at tt.** The 600 Ohm nulling resistors left the zero too high. At 860 Ohm the margin is 67 to 69 deg at tt and 62 deg or more at every corner.
+
+**Offset and noise above the aims (open).** The input offset sigma is about 1.5 mV against an aim of 1 mV, dominated by the input pair at L = 0.5 um. The input noise is 6.2 nV/rtHz against 5, and the 1/f corner is 200 to 300 kHz against 10 kHz. The converter rows that depend on them (baseline and noise) are met with margin.
+
+## Testbenches
+
+**Forced outputs stopped the transient.** The first startup testbench held the outputs at VDD with ideal switches and fed the supply through a diode with an emission coefficient of 0.5. At the switches' release ngspice stopped with 'timestep too small' in the diode, and a 100 Ohm hold only pulled the outputs to 1.58 V against the output stages. The hold is now a 10 S conductance released linearly over 100 ns, and the series diode has ordinary parameters (is = 1 uA, n = 1).
+
+**Supply-ramp operating point at ss_cold.** With every source at 0 V most nodes float, and at -40 C gmin and source stepping both failed. The startup deck sets rshunt = 1 TOhm, which draws at most 4 pA a node.
+
+**Pin noise with a resistor held at 27 C.** A resistor instance with temp = 27 gave 15.66 nV/rtHz at 85 C where 15.0 was meant. The noise deck now measures the temperature with a 1 kOhm resistor of 1 %/K and sets the gain of the noise VCVS to sqrt(300.15 K / T), which gives 15.00 nV/rtHz at -40 and 85 C.
