@@ -97,3 +97,21 @@ in ``signoff/albis.limits.toml``.
        unpowered).
      - Row startup: the supply ramps through a series diode with the pins driven
        from the start.
+
+Changes since the review
+------------------------
+
+The first cut departs from the reviewed plan in three places, each for a reason
+found in simulation:
+
+* The FDA input pair is 0.7 um long, not 0.5 um, at the same W/L. At 0.5 um the
+  kit's 3 nm length mismatch alone gives about 0.95 mV of offset a device, twice
+  the floor that finding 6 assumed.
+* The FDA common-mode loop has a slow servo beside the CMFB amplifier (a 5 uA OTA
+  integrating on 4 pF, crossover near 400 kHz) that trims 5 uA of the fold-sink
+  current. Without it the output common-mode sigma was 3.7 mV and the baselines
+  missed their row. This servo is a change of the architecture that has not had
+  its own review yet, which signoff/pending lists.
+* The lead capacitors across the FDA feedback resistors are 0.75 pF, about 40% of
+  the summing node's 2 pF, below the planned half to all. The differential loop
+  keeps 61 deg or more at every corner with it, and the bandwidth stays higher.
