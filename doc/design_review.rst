@@ -112,6 +112,6 @@ found in simulation:
   current. Without it the output common-mode sigma was 3.7 mV and the baselines
   missed their row. This servo is a change of the architecture that has not had
   its own review yet, which signoff/pending lists.
-* The lead capacitors across the FDA feedback resistors are 0.75 pF, about 40% of
+* The capacitors across the FDA feedback resistors are 0.75 pF, about 40% of
   the summing node's 2 pF, below the planned half to all. The differential loop
   keeps 61 deg or more at every corner with it, and the bandwidth stays higher.
