@@ -44,9 +44,10 @@ symbols:
 gmid: venv
 	$(PYTHON) -m albis.gmid --out build/gmid --corner tt
 
-# The pulse row expects 0.35 V, so other amplitudes end with a missed limit: read the figures
+# The pulse rows expect 0.35 V, so other amplitudes exit 1 on a missed limit: read the figures.
+# Any other exit status is a failure.
 pulse: venv netlist
-	-signoff sim $(CONFIG) pulse --corner $(CORNER) --at amp=$(AMP)
+	signoff sim $(CONFIG) pulse --corner $(CORNER) --at amp=$(AMP); status=$$?; [ $$status -le 1 ]
 
 typ: venv netlist
 	signoff sim $(CONFIG) pulse --corner tt

@@ -5,17 +5,23 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-CORNERS = {
-    "tt": ("tt", "typ", 3.3, 27),
-    "ss_cold": ("ss", "wcs", 3.0, -40),
-    "ss_hot": ("ss", "wcs", 3.0, 85),
-    "ff_hot": ("ff", "bcs", 3.6, 85),
-    "ss_cold_bcs": ("ss", "bcs", 3.0, -40),
-    "ff_cold": ("ff", "bcs", 3.6, -40),
-    "ff_cold_wcs": ("ff", "wcs", 3.6, -40),
-}
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def corners():
+    """(process, passives, vdd, temp) of the specification's corners, and of the crossings."""
+    limits = tomllib.loads((ROOT / "signoff/albis.limits.toml").read_text())
+    table = {corner["name"]: (corner["process"], corner.get("res", "typ"), corner["vdd"], corner["temp"])
+             for corner in limits["corner"]}
+    table |= {"ss_cold_bcs": ("ss", "bcs", 3.0, -40), "ff_cold": ("ff", "bcs", 3.6, -40),
+              "ff_cold_wcs": ("ff", "wcs", 3.6, -40)}
+    return table
+
+
+CORNERS = corners()
 
 
 def kit_root():
@@ -49,9 +55,6 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
 def leaf(cell, netlists=ROOT / "build/netlist"):
     """A leaf netlist from xschem, with its top .subckt and .ends restored."""
     path = Path(netlists, f"{cell}.spice")
@@ -73,6 +76,12 @@ def run(deck, corner="tt", folder=None, mismatch=False, cells=()):
     folder = Path(folder or deck.parent)
     spiceinit(folder)
     text = deck.read_text()
+
+    # Resolve the deck's relative includes, since it runs in another folder
+    def absolute(match):
+        return f"{match[1]}{(deck.parent / match[2]).resolve()}"
+
+    text = re.sub(r"(?im)^(\.include\s+)([^/\s][^\s]*)", absolute, text)
     title, _, body = text.partition("\n")
     netlists = "".join(leaf(cell) for cell in cells)
     full = folder / f"{deck.stem}.{corner}.sp"

@@ -1,10 +1,8 @@
 * Converter testbench fixture
 
 * front end and pin levels
-.param vfe=1.2 vinref=1.2 vblp=0.85 vbln=1.55 peaking=250n
-
-* CR-RC4 shape of unit height, peaking `peaking` after it starts
-.func crrc4(t) {t > 0 ? pow(4 * t / peaking, 4) * exp(4 - 4 * t / peaking) / 256 : 0}
+.include frontend.spice
+.param vinref=1.2 vblp=0.85 vbln=1.55
 
 * front end's 1 kOhm, counted in the input resistor
 rfe fe in 1k

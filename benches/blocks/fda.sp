@@ -1,11 +1,12 @@
 albis_fda block bench
-.param amp=0.35 vfe=1.2 tau=62.5n tpulse=10u trelease=1u
+.include ../frontend.spice
+.param amp=0.35 tpulse=10u trelease=1u
 .option method=gear reltol=1e-4
 
 * pulse and ac copy
 vdd1 vdd1 0 {vdd}
 vfe1 fe1 0 dc {vfe} ac 1
-bpulse1 src1 fe1 v={amp*pow(max(time-tpulse, 0)/(4*tau), 4)*exp(4-max(time-tpulse, 0)/tau)}
+bpulse1 src1 fe1 v={amp}*crrc4(time-{tpulse})
 rfe1 src1 in1 1k
 vinref1 inref1s 0 {vfe}
 rinref1 inref1s inref1 10

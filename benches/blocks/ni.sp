@@ -1,6 +1,7 @@
 ALBIS non-inverting stage bench
 .option method=gear reltol=1e-4
-.param amp=0.35 tau=62.5n tstart=1u
+.include ../frontend.spice
+.param amp=0.35 tstart=1u
 
 * Power each stage from its own supply
 vddp vddp 0 {vdd}
@@ -10,7 +11,7 @@ vss vss 0 0
 * Drive the OUTP stage, reference VBLN
 vrefp refp_set 0 1.55
 rrefp refp_set refp 10
-bpulsep srcp acp v = 1.2 + amp*pow(max(time-tstart, 0)/tau, 4)*exp(4 - max(time-tstart, 0)/tau)/256
+bpulsep srcp acp v = {vfe} + {amp}*crrc4(time-{tstart})
 vacp acp 0 dc 0 ac 0
 rinp srcp inpp 100
 iibp 0 ibp 10u
@@ -24,7 +25,7 @@ cwirep outp vss 100f
 * Drive the OUTN stage, reference VBLP
 vrefn refn_set 0 0.85
 rrefn refn_set refn 10
-bpulsen srcn acn v = 1.2 - amp*pow(max(time-tstart, 0)/tau, 4)*exp(4 - max(time-tstart, 0)/tau)/256
+bpulsen srcn acn v = {vfe} - {amp}*crrc4(time-{tstart})
 vacn acn 0 dc 0 ac 0
 rinn srcn inpn 100
 iibn 0 ibn 10u
