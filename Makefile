@@ -6,14 +6,19 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/albis_fda.gds
 CELLS := albis_bias albis_fda albis_fda_rnet albis_ni albis_ni_rnet
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/albis.toml
+BLOCKS := benches/blocks.toml
 RUNS := build/signoff/albis.sim.pulse/spec
+CROSSINGS := ss_cold_bcs ff_cold ff_cold_wcs ff_hot_low sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := block_bias block_fda block_ni pulse ac loop_fda loop_ni startup
 AMP ?= 0.35
 CORNER ?= tt
 
-.PHONY: venv netlist symbols gmid typ pulse test clean
+.PHONY: venv netlist symbols gmid blocks layout extract typ pulse hold corners mismatch crossings test clean
 
 venv: $(VENV)/bin/python
 
@@ -24,12 +29,14 @@ $(VENV)/bin/python: requirements.txt
 
 netlist: $(NETLISTS)
 
-# Give xschem a HOME with a .xschem folder, since it can exit without a netlist otherwise
+# Give xschem a HOME with a .xschem folder, since it can exit without a netlist
+# otherwise. Each leaf is written as a plain .subckt, so that a testbench can
+# include a cell that its configuration does not list.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist build/home/.xschem
-	HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -n -s -q -x -o $(CURDIR)/build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1; \
-	  status=$$?; grep -q '^\*\*\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "netlist: no subcircuit in $@"; rm -f $@; exit 1; }; \
+	  status=$$?; grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "netlist: no subcircuit in $@"; rm -f $@; exit 1; }; \
 	  [ $$status -eq 0 ] || { cat build/netlist/$*.log; echo "netlist: xschem exited with $$status on $*"; rm -f $@; exit 1; }
 
 # Regenerate the symbols from the schematics' pins (xschem make_symbol)
@@ -42,17 +49,91 @@ symbols:
 	rm -rf xschem/simulations
 
 gmid: venv
-	$(PYTHON) -m albis.gmid --out build/gmid --corner tt
+	signoff sim $(BLOCKS) gmid --corner tt
+
+# The block testbenches at one corner
+blocks: venv netlist
+	for bench in block_bias block_fda block_ni; do \
+	  signoff sim $(BLOCKS) $$bench --corner $(CORNER) || exit 1; \
+	done
 
 # The pulse rows expect 0.35 V, so other amplitudes exit 1 on a missed limit: read the figures.
 # Any other exit status is a failure.
 pulse: venv netlist
 	signoff sim $(CONFIG) pulse --corner $(CORNER) --at amp=$(AMP); status=$$?; [ $$status -le 1 ]
 
+# The amplifier core, drawn by the Magic script in build/layout
+layout: $(LAYOUT) doc/albis_fda_layout.png
+
+$(LAYOUT): $(wildcard layout/*.tcl) layout/rppd_extblock.py | venv
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/albis_fda.tcl \
+	  < /dev/null > magic.log 2>&1; status=$$?; \
+	  [ $$status -eq 0 ] && [ -s albis_fda.gds ] || { tail -n 20 magic.log; echo "layout: magic exited with $$status"; rm -f albis_fda.gds; exit 1; }
+	$(PYTHON) layout/rppd_extblock.py $@
+
+doc/albis_fda_layout.png: $(LAYOUT)
+	$(PYTHON) layout/png.py $< $@ 640
+
+# DRC and LVS of the drawn core, then its extracted netlist for the chain
+extract: layout netlist
+	signoff run signoff/albis_fda.toml --only drc,lvs
+	signoff extract signoff/albis_fda.toml albis_fda
+
 typ: venv netlist
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) -m albis.plot $(RUNS)/pulse/tt/pulse.raw doc/typ_pulse.png \
 	  --title "ALBIS, 0.35 V pulse, tt, schematic (make typ)"
+
+# Every row at every corner, recorded with the run's time and verdict
+corners: venv netlist
+	@mkdir -p build/corners
+	start=$$(date +%s); signoff run $(CONFIG) | tee build/corners/run.log; status=$${PIPESTATUS[0]}; \
+	  seconds=$$(( $$(date +%s) - start )); verdict=$$(tail -n 1 build/corners/run.log); \
+	  $(PYTHON) -m albis.records corners build/signoff/albis/spec/table.md runs/corners.md \
+	    --verdict "$$verdict" --seconds $$seconds || exit 1; \
+	  [ $$status -eq 0 ]
+
+# Baselines over 200 mismatch samples at tt and ss_cold. The rows expect 30
+# samples, so a missed row exits 1 and is recorded; any other failure stops.
+mismatch: venv netlist
+	@mkdir -p build/mismatch
+	for corner in tt ss_cold; do \
+	  signoff sim $(CONFIG) baseline --corner $$corner --samples 200 | tee build/mismatch/$$corner.log; \
+	  [ $${PIPESTATUS[0]} -le 1 ] || exit 1; \
+	  rm -rf build/mismatch/$$corner; cp -r build/signoff/albis.sim.baseline/spec/baseline build/mismatch/$$corner; \
+	done
+	$(PYTHON) -m albis.records mismatch build/mismatch runs/mismatch.md --plot doc/mismatch.png
+
+# Recovery after the outputs were held at VDD for 0.5 and 5 us, 30 samples
+hold: venv netlist
+	@mkdir -p build/hold
+	for corner in ss_cold ff_hot; do \
+	  signoff sim $(BLOCKS) hold --corner $$corner --samples 30 --at thold=0.5u,5u \
+	    | tee build/hold/$$corner.log || exit 1; \
+	  rm -rf build/hold/$$corner; cp -r build/signoff/albis_blocks.sim.hold/spec/hold build/hold/$$corner; \
+	done
+	$(PYTHON) -m albis.records hold build/hold runs/hold.md
+
+# Each block's shortest testbench and the converter's at the crossings, one
+# folder a bench so that make -j runs the benches side by side. A missed row
+# exits 1 and is recorded; any other failure stops the target.
+crossings: venv netlist
+	$(MAKE) $(CROSSING_BENCHES:%=build/crossings/%.log)
+	$(PYTHON) -m albis.records crossings build/crossings runs/crossings.md
+
+build/crossings/%.log: FORCE
+	@mkdir -p build/crossings
+	rm -f $@
+	for corner in $(CROSSINGS); do \
+	  echo "== $$corner" >> $@; \
+	  signoff sim $(BLOCKS) $* --corner $$corner >> $@ 2>&1; status=$$?; \
+	  echo "== exit $$status" >> $@; \
+	  [ $$status -le 1 ] || exit 1; \
+	done
+
+FORCE:
 
 test: venv netlist
 	$(PYTHON) -m pytest -v tests

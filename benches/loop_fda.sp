@@ -1,5 +1,12 @@
 ALBIS loop gain of the fully differential amplifier
 .include ../spice/albis.spice
+
+* Signoff drops these where its configuration lists the cell, so the same deck
+* serves as fda_alone in signoff/albis_fda.toml, where albis_fda alone is listed.
+.include ../build/netlist/albis_bias.spice
+.include ../build/netlist/albis_fda_rnet.spice
+.include ../build/netlist/albis_ni.spice
+.include ../build/netlist/albis_ni_rnet.spice
 .include fixture.spice
 
 vsupply vdd 0 {vdd}

@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 specification and the plan. Each finding below came with a failing case worked by
 hand from the kit's model files. The table gives the fix taken and the testbench or
 run that covers it. The rows named in the last column are the specification's rows
-in ``signoff/albis.limits.toml``.
+in ``signoff/albis.limits.toml`` unless the table says otherwise. Findings 9 and 10
+come from a later review of the first cut's common-mode servo, and finding 12 from
+the review of the four-channel plan, whose other findings (11, 13 and 14) concern
+albis_quad, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +100,35 @@ in ``signoff/albis.limits.toml``.
        unpowered).
      - Row startup: the supply ramps through a series diode with the pins driven
        from the start.
+   * - 9
+     - The start-up testbench fed VDD through a diode that followed the testbench
+       temperature, so VDD settled at 2.71 to 2.78 V at ss_cold and 3.67 to 3.77 V
+       at ff_hot, and the start-up row was never shown at 3.0 V hot or at 3.6 V.
+     - medium
+     - The diode is held at 27 C and the source is lifted by its drop at the
+       converter's current. The testbench prints the settled VDD of each case and
+       no settle time when it is more than 20 mV from the corner's supply.
+     - Row startup at the four corners (bench ``startup``, figure
+       vdd_settled_v in its log), and the crossings in ``runs/crossings.md``.
+   * - 10
+     - With the outputs held at VDD the servo node fell to ground, and after the
+       release each baseline stayed about 45 mV low for about 4 us. The trim
+       could only fall by 5 uA, about 4 sigma of what the samples needed.
+     - medium
+     - A window pair takes the servo's tail current away while VCMS and VCMREF
+       differ by more than about 50 mV, so the servo node keeps its trim through
+       a hold. The trim sits near 10 uA and moves both ways, 8.8 sigma down.
+     - Row release (project's own, 1.5 us, bench ``startup``, outputs held at
+       VDD for 0.5 us after settling) and row startup at the four corners, rows
+       baseline_p and baseline_n with 30 samples, and ``make hold``
+       (``runs/hold.md``: holds of 0.5 and 5 us, 30 samples at ss_cold and
+       ff_hot).
+   * - 12
+     - A clamp on the servo node still lets it reach the bottom of a 6 sigma
+       trim range, so after a hold a nominal sample restarts about 45 mV off.
+     - medium
+     - No clamp. The servo is frozen instead (finding 10).
+     - As finding 10.
 
 Changes since the review
 ------------------------
@@ -107,11 +139,11 @@ found in simulation:
 * The FDA input pair is 0.7 um long, not 0.5 um, at the same W/L. At 0.5 um the
   kit's 3 nm length mismatch alone gives about 0.95 mV of offset a device, twice
   the floor that finding 6 assumed.
-* The FDA common-mode loop has a slow servo beside the CMFB amplifier (a 5 uA OTA
-  integrating on 4 pF, crossover near 400 kHz) that trims 5 uA of the fold-sink
-  current. Without it the output common-mode sigma was 3.7 mV and the baselines
-  missed their row. This servo is a change of the architecture that has not had
-  its own review yet, which signoff/pending lists.
+* The FDA common-mode loop has a slow servo beside the CMFB amplifier (an OTA
+  integrating on 4 pF, crossover near 400 kHz) that trims about 10 uA of the
+  fold-sink current. Without it the output common-mode sigma was 3.7 mV and the
+  baselines missed their row. The servo has since had its own review (findings
+  9, 10 and 12), and the faults it found are mended as the table says.
 * The capacitors across the FDA feedback resistors are 0.75 pF, about 40% of
   the summing node's 2 pF, below the planned half to all. The differential loop
   keeps 61 deg or more at every corner with it, and the bandwidth stays higher.

@@ -18,7 +18,7 @@ T {fixed-sink and class-AB bias} -400 250 0 0 0.3 0.3 {}
 T {4 fingers, 20 uA} -60 175 0 0 0.2 0.2 {}
 T {holds MB14 at the VDS of ML1} 360 175 0 0 0.2 0.2 {}
 T {holds MB16 at the VDS of MF1} 780 175 0 0 0.2 0.2 {}
-T {4 x 12.5 um, MF1 is 7 of them} 1200 175 0 0 0.2 0.2 {}
+T {4 x 12.5 um, MF1 is 6 of them} 1200 175 0 0 0.2 0.2 {}
 T {MB1 copy, 10 uA stack} 1620 175 0 0 0.2 0.2 {}
 T {MO1 / 15 for 150 uA} 2040 175 0 0 0.2 0.2 {}
 T {MA1 / 5 for 50 uA} 2460 175 0 0 0.2 0.2 {}
@@ -38,9 +38,9 @@ T {holds MM3 at the VDS of MF3} 2880 435 0 0 0.2 0.2 {}
 T {MM3 twin} 3300 435 0 0 0.2 0.2 {}
 T {MM5 twin} 3720 435 0 0 0.2 0.2 {}
 T {P half} -400 770 0 0 0.3 0.3 {}
-T {fixed sink, 36 uA, stays below the 100 uA load} -60 695 0 0 0.2 0.2 {}
+T {fixed sink, 31 uA, stays below the 100 uA load} -60 695 0 0 0.2 0.2 {}
 T {CMFB sink, 165 uA, gm/ID 7, WL 450 um2} 360 695 0 0 0.2 0.2 {}
-T {trim sink, 5 uA, gm/ID 6} 780 695 0 0 0.2 0.2 {}
+T {trim sink, 10 uA at mid range, trims both ways} 780 695 0 0 0.2 0.2 {}
 T {gm/ID 16, folding pole near 200 MHz} 1200 695 0 0 0.2 0.2 {}
 T {class-AB pair, 50 uA} 1620 695 0 0 0.2 0.2 {}
 T {class-AB pair, 50 uA} 2040 695 0 0 0.2 0.2 {}
@@ -69,13 +69,22 @@ T {RZ1 twin} 2040 1215 0 0 0.2 0.2 {}
 T {CC1 twin} 2460 1215 0 0 0.2 0.2 {}
 T {RZ1 twin} 2880 1215 0 0 0.2 0.2 {}
 T {common-mode servo} -400 1550 0 0 0.3 0.3 {}
-T {1 finger, 5 uA} -60 1475 0 0 0.2 0.2 {}
+T {MW8 copy, less the 6 uA of MW9} -60 1475 0 0 0.2 0.2 {}
 T {WL 200 um2, sets the CM offset} 360 1475 0 0 0.2 0.2 {}
 T {MS1 twin} 780 1475 0 0 0.2 0.2 {}
 T {long, gm well below MS1} 1200 1475 0 0 0.2 0.2 {}
 T {MS3 twin} 1620 1475 0 0 0.2 0.2 {}
 T {4 pF, servo crossover near 400 kHz} 2040 1475 0 0 0.2 0.2 {}
-T {wire loads} -400 1810 0 0 0.3 0.3 {}
+T {servo window} -400 2070 0 0 0.3 0.3 {}
+T {5 uA window tail} -60 1995 0 0 0.2 0.2 {}
+T {IC near 2, steers within about 50 mV} 360 1995 0 0 0.2 0.2 {}
+T {MW1 twin} 780 1995 0 0 0.2 0.2 {}
+T {strong inversion for a sharp minimum} 1200 1995 0 0 0.2 0.2 {}
+T {MW3 twin} 1620 1995 0 0 0.2 0.2 {}
+T {series pair passes the lesser current} 2040 1995 0 0 0.2 0.2 {}
+T {MW6 twin} 2460 1995 0 0 0.2 0.2 {}
+T {MS5 is 8 of it, 8 uA at balance} 2880 1995 0 0 0.2 0.2 {}
+T {MB1 copy, takes 6 uA of the tail} 3300 1995 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -360 0 0 {name=p3 lab=OUTP}
@@ -226,7 +235,7 @@ C {lab_pin.sym} 3800 490 0 1 {name=l109 sig_type=std_logic lab=CMDUM}
 C {lab_pin.sym} 3760 520 0 0 {name=l110 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 3800 550 0 1 {name=l111 sig_type=std_logic lab=CMX2}
 C {lab_pin.sym} 3800 520 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MF1 l=4u w=87.5u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MF1 l=4u w=75u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l113 sig_type=std_logic lab=FOLDP}
 C {lab_pin.sym} -20 780 0 0 {name=l114 sig_type=std_logic lab=FD}
 C {lab_pin.sym} 20 810 0 1 {name=l115 sig_type=std_logic lab=VSS}
@@ -276,7 +285,7 @@ C {lab_pin.sym} 3800 750 0 1 {name=l149 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 3760 780 0 0 {name=l150 sig_type=std_logic lab=GNP}
 C {lab_pin.sym} 3800 810 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3800 780 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MF2 l=4u w=87.5u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MF2 l=4u w=75u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l153 sig_type=std_logic lab=FOLDN}
 C {lab_pin.sym} -20 1040 0 0 {name=l154 sig_type=std_logic lab=FD}
 C {lab_pin.sym} 20 1070 0 1 {name=l155 sig_type=std_logic lab=VSS}
@@ -350,9 +359,9 @@ C {lab_pin.sym} 2520 1330 0 1 {name=l206 sig_type=std_logic lab=ZN2}
 C {sg13g2_pr/rppd.sym} 2940 1300 0 0 {name=RZ4 w=1e-6 l=3.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 1270 0 1 {name=l207 sig_type=std_logic lab=ZN2}
 C {lab_pin.sym} 2940 1330 0 1 {name=l208 sig_type=std_logic lab=GNN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MS5 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MS5 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 1 {name=l209 sig_type=std_logic lab=SVTAIL}
-C {lab_pin.sym} -20 1560 0 0 {name=l210 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -20 1560 0 0 {name=l210 sig_type=std_logic lab=WMID}
 C {lab_pin.sym} 20 1530 0 1 {name=l211 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1560 0 1 {name=l212 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1560 0 0 {name=MS1 l=4u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -378,30 +387,48 @@ C {lab_pin.sym} 1700 1560 0 1 {name=l228 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2100 1560 0 0 {name=CS1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1530 0 1 {name=l229 sig_type=std_logic lab=SV}
 C {lab_pin.sym} 2100 1590 0 1 {name=l230 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1820 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 1790 0 1 {name=l231 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 1850 0 1 {name=l232 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 420 1820 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 420 1790 0 1 {name=l233 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 420 1850 0 1 {name=l234 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 1820 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 840 1790 0 1 {name=l235 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 840 1850 0 1 {name=l236 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1260 1820 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1260 1790 0 1 {name=l237 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1260 1850 0 1 {name=l238 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1680 1820 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1680 1790 0 1 {name=l239 sig_type=std_logic lab=FOLDP}
-C {lab_pin.sym} 1680 1850 0 1 {name=l240 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 1820 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 1790 0 1 {name=l241 sig_type=std_logic lab=FOLDN}
-C {lab_pin.sym} 2100 1850 0 1 {name=l242 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2520 1820 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2520 1790 0 1 {name=l243 sig_type=std_logic lab=VCMS}
-C {lab_pin.sym} 2520 1850 0 1 {name=l244 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2940 1820 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2940 1790 0 1 {name=l245 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 2940 1850 0 1 {name=l246 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3360 1820 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3360 1790 0 1 {name=l247 sig_type=std_logic lab=CMCTL}
-C {lab_pin.sym} 3360 1850 0 1 {name=l248 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MW5 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 1 {name=lw0a sig_type=std_logic lab=WTAIL}
+C {lab_pin.sym} -20 2080 0 0 {name=lw0b sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 2050 0 1 {name=lw0c sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2080 0 1 {name=lw0d sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2080 0 0 {name=MW1 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2110 0 1 {name=lw1a sig_type=std_logic lab=WD1}
+C {lab_pin.sym} 400 2080 0 0 {name=lw1b sig_type=std_logic lab=VCMS}
+C {lab_pin.sym} 440 2050 0 1 {name=lw1c sig_type=std_logic lab=WTAIL}
+C {lab_pin.sym} 440 2080 0 1 {name=lw1d sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2080 0 0 {name=MW2 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2110 0 1 {name=lw2a sig_type=std_logic lab=WD2}
+C {lab_pin.sym} 820 2080 0 0 {name=lw2b sig_type=std_logic lab=VCMREF}
+C {lab_pin.sym} 860 2050 0 1 {name=lw2c sig_type=std_logic lab=WTAIL}
+C {lab_pin.sym} 860 2080 0 1 {name=lw2d sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2080 0 0 {name=MW3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2050 0 1 {name=lw3a sig_type=std_logic lab=WD1}
+C {lab_pin.sym} 1240 2080 0 0 {name=lw3b sig_type=std_logic lab=WD1}
+C {lab_pin.sym} 1280 2110 0 1 {name=lw3c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 2080 0 1 {name=lw3d sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2080 0 0 {name=MW4 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2050 0 1 {name=lw4a sig_type=std_logic lab=WD2}
+C {lab_pin.sym} 1660 2080 0 0 {name=lw4b sig_type=std_logic lab=WD2}
+C {lab_pin.sym} 1700 2110 0 1 {name=lw4c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 2080 0 1 {name=lw4d sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2080 0 0 {name=MW6 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2050 0 1 {name=lw5a sig_type=std_logic lab=WMID}
+C {lab_pin.sym} 2080 2080 0 0 {name=lw5b sig_type=std_logic lab=WD1}
+C {lab_pin.sym} 2120 2110 0 1 {name=lw5c sig_type=std_logic lab=WX}
+C {lab_pin.sym} 2120 2080 0 1 {name=lw5d sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 2080 0 0 {name=MW7 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 2050 0 1 {name=lw6a sig_type=std_logic lab=WX}
+C {lab_pin.sym} 2500 2080 0 0 {name=lw6b sig_type=std_logic lab=WD2}
+C {lab_pin.sym} 2540 2110 0 1 {name=lw6c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 2080 0 1 {name=lw6d sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 2080 0 0 {name=MW8 l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 2110 0 1 {name=lw7a sig_type=std_logic lab=WMID}
+C {lab_pin.sym} 2920 2080 0 0 {name=lw7b sig_type=std_logic lab=WMID}
+C {lab_pin.sym} 2960 2050 0 1 {name=lw7c sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2960 2080 0 1 {name=lw7d sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 2080 0 0 {name=MW9 l=4u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 2050 0 1 {name=lw8a sig_type=std_logic lab=SVTAIL}
+C {lab_pin.sym} 3340 2080 0 0 {name=lw8b sig_type=std_logic lab=IB}
+C {lab_pin.sym} 3380 2110 0 1 {name=lw8c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 2080 0 1 {name=lw8d sig_type=std_logic lab=VSS}

@@ -1,6 +1,6 @@
 albis_fda block bench
 .include ../frontend.spice
-.param amp=0.35 tpulse=10u trelease=1u
+.param amp=0.35 tpulse=10u thold=1u trelease=1.5u
 .option method=gear reltol=1e-4
 
 * pulse and ac copy
@@ -35,8 +35,8 @@ rbln2 bln2s bln2 10
 ib2 0 ib2 10u
 xnet2 in2 inref2 sump2 sumn2 outp2 outn2 vcms2 vcmref2 blp2 bln2 0 albis_fda_rnet
 xfda2 sump2 sumn2 pinp2 pinn2 vcms2 vcmref2 ib2 vdd2 0 albis_fda
-vprobep pinp2 outp2 dc 0 ac 0
-vproben pinn2 outn2 dc 0 ac 0
+vprobep outp2 pinp2 dc 0 ac 0
+vproben outn2 pinn2 dc 0 ac 0
 iprobep 0 outp2 dc 0 ac 0
 iproben 0 outn2 dc 0 ac 0
 cload2p outp2 0 0.5p
@@ -44,7 +44,7 @@ cload2n outn2 0 0.5p
 cwire2p outp2 0 100f
 cwire2n outn2 0 100f
 
-* release copy, outputs held at VDD until trelease
+* release copy, settled, then outputs held at VDD from thold to trelease
 vdd3 vdd3 0 {vdd}
 vfe3 fe3 0 {vfe}
 rfe3 fe3 in3 1k
@@ -61,7 +61,7 @@ cload3p outp3 0 0.5p
 cload3n outn3 0 0.5p
 cwire3p outp3 0 100f
 cwire3n outn3 0 100f
-vhold hold 0 pwl(0 1 {trelease} 1 {trelease+10n} 0)
+vhold hold 0 pwl(0 0 {thold} 0 {thold+10n} 1 {trelease} 1 {trelease+10n} 0)
 shold3p vdd3 outp3 hold 0 hold
 shold3n vdd3 outn3 hold 0 hold
 .model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12
@@ -87,7 +87,7 @@ cwire4n outn4 0 100f
 .control
 set num_threads=1
 echo "fda: transient"
-save i(vdd1) v(outp1) v(outn1) v(outp3) v(outn3) v(outp4) v(outn4)
+save i(vdd1) v(outp1) v(outn1) v(outp3) v(outn3) v(outp4) v(outn4) v(hold)
 tran 4n 25u
 
 * quiet part before the pulse
@@ -115,7 +115,8 @@ let worst3 = (errp3 gt errn3)*errp3 + (errp3 le errn3)*errn3
 let last3 = worst3[length(worst3) - 1]
 if last3 lt 0.03
   meas tran tset3 when worst3=0.03 fall=last
-  let settle_release_us = (tset3 - 1e-6)*1e6
+  meas tran released when v(hold)=0.5 fall=1
+  let settle_release_us = (tset3 - released)*1e6
   echo "settle_release_us = $&settle_release_us"
 else
   echo "settle_release_us: outputs never settle"
@@ -164,15 +165,18 @@ alter @iprobep[acmag]=1
 alter @iproben[acmag]=1
 ac dec 40 1k 1g
 
-* double injection (Middlebrook), T = (Tv Ti - 1)/(Tv + Ti + 2), on half-sums and half-differences
-let tv_dm = -(ac2.v(pinp2) - ac2.v(pinn2))/(ac2.v(outp2) - ac2.v(outn2))
-let ia_dm = (ac3.i(vprobep) - ac3.i(vproben))/2
-let ti_dm = -ia_dm/(ia_dm + 1)
-let loop_dm = (tv_dm*ti_dm - 1)/(tv_dm + ti_dm + 2)
-let tv_cm = -(ac4.v(pinp2) + ac4.v(pinn2))/(ac4.v(outp2) + ac4.v(outn2))
-let ia_cm = (ac5.i(vprobep) + ac5.i(vproben))/2
-let ti_cm = -ia_cm/(ia_cm + 1)
-let loop_cm = (tv_cm*ti_cm - 1)/(tv_cm + ti_cm + 2)
+* Tian's return ratio from the voltage and current injections, on half-differences
+* and half-sums
+let vv_dm = (ac2.v(outp2) - ac2.v(outn2))/2
+let iv_dm = (ac2.i(vprobep) - ac2.i(vproben))/2
+let vi_dm = (ac3.v(outp2) - ac3.v(outn2))/2
+let ii_dm = (ac3.i(vprobep) - ac3.i(vproben))/2
+let loop_dm = -1/(1 - 1/(2*(iv_dm*vi_dm - vv_dm*ii_dm) + vv_dm + ii_dm))
+let vv_cm = (ac4.v(outp2) + ac4.v(outn2))/2
+let iv_cm = (ac4.i(vprobep) + ac4.i(vproben))/2
+let vi_cm = (ac5.v(outp2) + ac5.v(outn2))/2
+let ii_cm = (ac5.i(vprobep) + ac5.i(vproben))/2
+let loop_cm = -1/(1 - 1/(2*(iv_cm*vi_cm - vv_cm*ii_cm) + vv_cm + ii_cm))
 let mag_dm = db(loop_dm)
 let mag_cm = db(loop_cm)
 let phase_dm = 180/pi*cph(loop_dm)

@@ -16,7 +16,7 @@ vacp acp 0 dc 0 ac 0
 rinp srcp inpp 100
 iibp 0 ibp 10u
 xdutp inpp innp outp_amp ibp vddp vss albis_ni
-vprobep outp_amp outp dc 0 ac 0
+vprobep outp outp_amp dc 0 ac 0
 iprobep 0 outp dc 0 ac 0
 xnetp outp innp refp vss albis_ni_rnet
 cloadp outp vss 5p
@@ -30,7 +30,7 @@ vacn acn 0 dc 0 ac 0
 rinn srcn inpn 100
 iibn 0 ibn 10u
 xdutn inpn innn outn_amp ibn vddn vss albis_ni
-vproben outn_amp outn dc 0 ac 0
+vproben outn outn_amp dc 0 ac 0
 iproben 0 outn dc 0 ac 0
 xnetn outn innn refn vss albis_ni_rnet
 cloadn outn vss 5p
@@ -78,16 +78,14 @@ alter @vacp[acmag]=0
 alter @vacn[acmag]=0
 
 * Break the OUTP loop, voltage then current injection
-save outp outp_amp i(vprobep)
+save outp i(vprobep)
 alter @vprobep[acmag]=1
 ac dec 40 1e4 1e9
 alter @vprobep[acmag]=0
 alter @iprobep[acmag]=1
 ac dec 40 1e4 1e9
-* Combine both injections into the return ratio (Tian)
-let tv = -ac2.v(outp_amp)/ac2.v(outp)
-let ti = -i(vprobep)/(i(vprobep) + 1)
-let loop = (tv*ti - 1)/(tv + ti + 2)
+* Combine both injections into Tian's return ratio
+let loop = -1/(1 - 1/(2*(ac2.i(vprobep)*ac3.v(outp) - ac2.v(outp)*ac3.i(vprobep)) + ac2.v(outp) + ac3.i(vprobep)))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac fc_p when loop_db=0
@@ -97,15 +95,13 @@ let fc_p_mhz = fc_p/1e6
 alter @iprobep[acmag]=0
 
 * Break the OUTN loop
-save outn outn_amp i(vproben)
+save outn i(vproben)
 alter @vproben[acmag]=1
 ac dec 40 1e4 1e9
 alter @vproben[acmag]=0
 alter @iproben[acmag]=1
 ac dec 40 1e4 1e9
-let tv = -ac4.v(outn_amp)/ac4.v(outn)
-let ti = -i(vproben)/(i(vproben) + 1)
-let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop = -1/(1 - 1/(2*(ac4.i(vproben)*ac5.v(outn) - ac4.v(outn)*ac5.i(vproben)) + ac4.v(outn) + ac5.i(vproben)))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac fc_n when loop_db=0

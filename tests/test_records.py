@@ -1,0 +1,78 @@
+"""Records: printed figures, sample groups and spreads."""
+
+import numpy as np
+import pytest
+
+from albis import records
+
+
+def write_log(folder, name, text):
+    folder = folder / name
+    folder.mkdir()
+    (folder / "run.log").write_text(text)
+
+
+def test_figures_read_printed_values(tmp_path):
+    print("records: printed figures", flush=True)
+    log = tmp_path / "run.log"
+    log.write_text("error_mv = 2.958e+00\nrest_p_mv = -1.5\nnote = none\nerror_mv = 3.5\n"
+                   "late_p              =  8.49e-01 from= 1e-06\n")
+    found = records.figures(log)
+    assert found["error_mv"] == [2.958, 3.5]
+    assert found["rest_p_mv"] == [-1.5]
+    assert "note" not in found
+    assert "late_p" not in found
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        records.figures(tmp_path / "run.log")
+
+
+def test_samples_group_by_case(tmp_path):
+    print("records: sample groups", flush=True)
+    write_log(tmp_path, "ss_cold_thold_5u_sample_1", "error_mv = 4\n")
+    write_log(tmp_path, "ss_cold_thold_5u_sample_2", "error_mv = -6\n")
+    write_log(tmp_path, "ss_cold_thold_0.5u_sample_1", "error_mv = 1\n")
+    groups = records.sampled(tmp_path, "error_mv")
+    assert sorted(groups) == ["ss_cold_thold_0.5u", "ss_cold_thold_5u"]
+    assert list(groups["ss_cold_thold_5u"]) == [4, -6]
+
+
+def test_sample_without_figure_fails(tmp_path):
+    write_log(tmp_path, "tt_sample_1", "error_mv = 4\n")
+    write_log(tmp_path, "tt_sample_2", "ngspice: timestep too small\n")
+    with pytest.raises(ValueError):
+        records.sampled(tmp_path, "error_mv")
+
+
+def test_folder_that_is_no_sample_fails(tmp_path):
+    write_log(tmp_path, "tt", "error_mv = 4\n")
+    with pytest.raises(ValueError):
+        records.sampled(tmp_path, "error_mv")
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        records.sampled(tmp_path, "error_mv")
+
+
+def test_spread_takes_the_farther_edge_in_both_signs():
+    print("records: spread", flush=True)
+    mean, sigma, edge = records.spread([1, 2, 3, 4, 5])
+    assert mean == pytest.approx(3.0)
+    assert sigma == pytest.approx(np.sqrt(2.5))
+    assert edge == pytest.approx(3 + 3 * np.sqrt(2.5))
+    mean, sigma, edge = records.spread([-5, -4, -3, -2, -1])
+    assert edge == pytest.approx(-3 - 3 * np.sqrt(2.5))
+
+
+def test_spread_of_one_sample_fails():
+    with pytest.raises(ValueError):
+        records.spread([1.0])
+
+
+def test_crossing_log_without_exit_fails(tmp_path):
+    (tmp_path / "pulse.log").write_text("== ss_cold_bcs\npulse ss_cold_bcs: vdiff_peak=0.69\n")
+    with pytest.raises(ValueError):
+        records.crossings(tmp_path, tmp_path / "out.md")

@@ -8,7 +8,9 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 **Output common-mode sigma 3.7 mV (tt, mismatch).** Sink-current mismatch is divided by the CMFB transconductance, which the 20 MHz limit on the common-mode crossover holds to 0.36 mS. On the converter this gave a baseline mean plus 3 sigma of 48 mV against 30 mV. A slow common-mode servo (a 5 uA OTA integrating on 4 pF, driving 5 uA trim sinks, crossover near 400 kHz) brought the sigma to 0.6 to 0.75 mV.
 
-**Servo windup.** After the outputs were released from VDD the common mode sat 36 mV low for 2.8 us, because the servo had integrated to its rail. The nominal trim current was reduced to 5 uA, so the windup error is about 20 mV, inside the 30 mV settling window.
+**Servo windup.** After the outputs were released from VDD the common mode sat 36 mV low for 2.8 us, because the servo had integrated to its rail. The nominal trim current was first reduced to 5 uA, so the windup error was about 20 mV. That left both baselines about 45 mV low for about 4 us after a hold (settle_high 3.9 to 5.4 us at the four corners), and the trim could only fall by 5 uA, about 4 sigma of what the samples needed.
+
+**Servo frozen during a hold (fix of the windup).** A clamp on the servo node can't help, since the node's working level is the value that must be kept. A window pair (MW1, MW2) now compares VCMS with VCMREF, and a series pair (MW6, MW7) passes the lesser of its two branch currents, which MW8 and MS5 mirror into the servo's tail. MW9 takes 6 uA of that tail, so the tail is gone once VCMS and VCMREF differ by about 60 to 85 mV (half at about 40 to 55 mV) and the servo node keeps its trim. The fixed sinks gave 5 uA to the trim sinks, so the trim sits near 10 uA and moves both ways. Over 30 samples at tt it spans 8.2 to 12.7 uA with a sigma of 1.14 uA, so it can fall by 8.8 sigma. With the outputs held at VDD for 0.5 us after the converter has settled, both outputs are back within 30 mV 0.13 to 0.21 us after the release at the four corners and 0.13 to 0.24 us at the crossings (startup testbench, schematics). runs/hold.md records the error 1 us after holds of 0.5 and 5 us over 30 samples.
 
 **Input offset 1.95 mV at L = 0.5 um (tt, mismatch).** The kit's fixed 3 nm length mismatch alone gives about 0.95 mV a device at that length. The pair was lengthened to 0.7 um at the same W/L, which gives 0.8 mV.
 
@@ -27,6 +29,12 @@ Each failure met while the first cut of the converter was built, with its cause 
 **Offset and noise above the aims (open).** The input offset sigma is about 1.5 mV against an aim of 1 mV, dominated by the input pair at L = 0.5 um. The input noise is 6.2 nV/rtHz against 5, and the 1/f corner is 200 to 300 kHz against 10 kHz. The converter rows that depend on them (baseline and noise) are met with margin.
 
 ## Testbenches
+
+**Start-up off the corner's supply.** The series supply diode followed the testbench temperature, so its drop at 2.5 mA was 0.42 V at -40 C and 0.03 V at 85 C, and the settled VDD was 2.71 to 2.78 V at ss_cold and 3.67 to 3.77 V at ff_hot. The diode is now held at 27 C, the source is lifted by the drop found from two operating points, and the testbench prints the settled VDD of each case and no settle time when it is more than 20 mV from the corner's supply. Every corner and crossing now settles at its own supply.
+
+**Held case started without a trim.** The start-up case with the outputs at VDD held them from the operating point on, so the servo had never trimmed and the case could not show a freeze. The hold now starts at 1 us, after the converter has settled, and lasts 0.5 us.
+
+**ngspice stalled on the hold's edges.** A hold whose conductance had straight-line edges stopped with 'timestep too small' in the supply diode at sf_hot, a few ns before the edge. The edges are now smooth (a cubic step over 100 ns).
 
 **Forced outputs stopped the transient.** The first startup testbench held the outputs at VDD with ideal switches and fed the supply through a diode with an emission coefficient of 0.5. At the switches' release ngspice stopped with 'timestep too small' in the diode, and a 100 Ohm hold only pulled the outputs to 1.58 V against the output stages. The hold is now a 10 S conductance released linearly over 100 ns, and the series diode has ordinary parameters (is = 1 uA, n = 1).
 
