@@ -135,9 +135,13 @@ build/crossings/%.log: FORCE
 
 FORCE:
 
-test: venv netlist
+# Both configurations run even when the first fails, and either failure fails the target
+test: venv netlist layout
 	$(PYTHON) -m pytest -v tests
-	signoff run $(CONFIG)
+	status=0; \
+	  signoff run $(CONFIG) || status=1; \
+	  signoff run signoff/albis_fda.toml || status=1; \
+	  exit $$status
 
 clean:
 	rm -rf build

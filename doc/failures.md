@@ -18,6 +18,16 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 **Common-mode phase margin 45 to 50 deg.** VCMS carried 1.3 pF of CMFB and servo gates against 0.5 pF of bypass across RS. A smaller CMFB pair and 0.75 pF of bypass give 61 to 66 deg.
 
+## albis_fda layout
+
+**Miller capacitors above the generator's size.** The kit's cap_cmim generator clamps w and l at 30 um, while the schematic has 44 x 44 um Miller capacitors and a 51.6 um servo capacitor. Parallel pieces can't match one capacitor's area and perimeter within LVS's 1%, so the generator is called with wmax and lmax raised to the capacitor's size, which the deck's MIM area rule allows.
+
+**rppd without EXTBlock passed DRC unchecked.** Magic writes rppd without the EXTBlock layer, and the kit's deck then skips the resistor's own rules instead of flagging it. layout/rppd_extblock.py adds EXTBlock over every rppd body in the GDS, and the rules Rppd.a to e and EXTB.a to c now run and pass.
+
+**Odd finger counts in common-centroid rows.** Each input device is 35 two-finger units, and the CMFB mirrors, cascodes and MB15 have odd finger counts, so no row of whole units is exactly common-centroid. Single fingers with their drains at the row ends make the input pair exact, and the fold stage uses separate diffusion islands, which leaves MM3 and MM4 half a finger pitch off the axis.
+
+**Phase margins moved with the extracted core.** At ff_hot the differential margin rose from 61.4 to 65.3 deg and the common-mode margin fell from 61.0 to 59.4 deg. With the lead capacitors left out, the differential loop now keeps 50.7 to 56.1 deg, so the planted fault that removes them is no longer caught (listed in signoff/pending), and a second planted fault bypasses the nulling resistors of albis_ni.
+
 ## albis_ni
 
 **Cascode bias in triode.** The first self-cascode bias stacks had bottom devices that were too narrow, which left M10 at 35 mV of VDS and the fold nodes at 0.66 V. M26 was widened from 2 to 8 um and M23 set to 2.2 um.
