@@ -81,7 +81,8 @@ def stamp():
 def hold(folder, out):
     """Baseline error 1 us after a hold at VDD, from build/hold/CORNER/CASE_sample_N."""
     lines = ["# Recovery after a hold at VDD", "",
-             f"Made by `make hold` on {stamp()}, from the schematic netlists. Both outputs and both "
+             f"Made by `make hold` on {stamp()}, on the netlists that signoff/albis.toml simulates "
+             "(the extracted albis_fda where its layout is set, the schematics elsewhere). Both outputs and both "
              "FDA outputs were held at VDD from 1 us for the time given, then released over 100 ns. "
              "Each figure is the larger baseline error of OUTP and OUTN 1 us after the release, "
              "against the pins' set values, over 30 fixed-seed mismatch samples.", "",
