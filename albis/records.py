@@ -189,16 +189,12 @@ def corners(table, verdict, seconds, out):
 def main():
     parser = argparse.ArgumentParser(description="Write a record of runs made outside CI.")
     commands = parser.add_subparsers(dest="record", required=True)
-    command = commands.add_parser("hold")
-    command.add_argument("folder")
-    command.add_argument("out")
-    command = commands.add_parser("mismatch")
-    command.add_argument("folder")
-    command.add_argument("out")
-    command.add_argument("--plot")
-    command = commands.add_parser("crossings")
-    command.add_argument("folder")
-    command.add_argument("out")
+    for record in ("hold", "mismatch", "crossings"):
+        command = commands.add_parser(record)
+        command.add_argument("folder")
+        command.add_argument("out")
+        if record == "mismatch":
+            command.add_argument("--plot")
     command = commands.add_parser("corners")
     command.add_argument("table")
     command.add_argument("out")

@@ -71,8 +71,9 @@ reset
 tran 5n 15u
 meas tran held when v(holding)=1e-3 rise=1
 meas tran released when v(holding)=1e-3 fall=1
-meas tran held_outp find v(outp) at=released
-meas tran held_outn find v(outn) at=released
+let middle = (held + released) / 2
+meas tran held_outp find v(outp) at=middle
+meas tran held_outn find v(outn) at=middle
 meas tran vdd_high avg v(vdd) from=14u to=15u
 let vdd_settled_v = vdd_high
 print vdd_settled_v

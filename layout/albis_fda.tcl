@@ -40,15 +40,9 @@ namespace eval albis_fda {
     variable vias {}
 }
 
-proc albis_fda::fmt {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
+interp alias {} albis_fda::fmt {} layout::um
 
-proc albis_fda::rect {layer x1 y1 x2 y2} {
-    box values [fmt [expr {min($x1, $x2)}]]um [fmt [expr {min($y1, $y2)}]]um \
-        [fmt [expr {max($x1, $x2)}]]um [fmt [expr {max($y1, $y2)}]]um
-    paint $layer
-}
+interp alias {} albis_fda::rect {} layout::paint_box
 
 # Vias go in last, so that no later metal paints over them
 proc albis_fda::via_box {layer x1 y1 x2 y2} {

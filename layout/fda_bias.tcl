@@ -1,5 +1,7 @@
 # Bias and common-mode servo of albis_fda
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval fda_bias {
     # Outline, wells and tap rings
     variable width 143.9
@@ -130,14 +132,9 @@ namespace eval fda_bias {
     variable vias {}
 }
 
-proc fda_bias::fmt {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
+interp alias {} fda_bias::fmt {} layout::um
 
-proc fda_bias::rect {layer x1 y1 x2 y2} {
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    paint $layer
-}
+interp alias {} fda_bias::rect {} layout::paint_box
 
 # Vias go in last, so that no later metal paints over them
 proc fda_bias::via {layer x1 y1 x2 y2} {
@@ -278,15 +275,7 @@ proc fda_bias::pins_raw {} {
 }
 
 proc fda_bias_pins {} {
-    set pins {}
-    dict for {net points} [fda_bias::pins_raw] {
-        set rounded {}
-        foreach point $points {
-            lappend rounded [list [fda_bias::fmt [lindex $point 0]] [fda_bias::fmt [lindex $point 1]]]
-        }
-        dict set pins $net $rounded
-    }
-    return $pins
+    return [layout::snapped [fda_bias::pins_raw]]
 }
 
 proc draw_fda_bias {} {

@@ -1,5 +1,7 @@
 # Fold sinks and cascodes of albis_fda
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval fda_fold {
     # Outline and axis
     variable width 91.1
@@ -29,14 +31,9 @@ namespace eval fda_fold {
     variable port_order {VSS FOLDP FOLDN GNP GNN FD VBNC CMCTL CMDUM SV}
 }
 
-proc fda_fold::fmt {value} {
-    return [format %.3f $value]
-}
+interp alias {} fda_fold::fmt {} layout::um
 
-proc fda_fold::rect {layer x1 y1 x2 y2} {
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    paint $layer
-}
+interp alias {} fda_fold::rect {} layout::paint_box
 
 proc fda_fold::square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -290,15 +287,7 @@ proc fda_fold::pins_raw {} {
 }
 
 proc fda_fold_pins {} {
-    set pins {}
-    dict for {net points} [fda_fold::pins_raw] {
-        set rounded {}
-        foreach point $points {
-            lappend rounded [list [fda_fold::fmt [lindex $point 0]] [fda_fold::fmt [lindex $point 1]]]
-        }
-        dict set pins $net $rounded
-    }
-    return $pins
+    return [layout::snapped [fda_fold::pins_raw]]
 }
 
 proc draw_fda_fold {} {

@@ -1,5 +1,7 @@
 # Input pair and tail of albis_fda
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval fda_input {
     # Axis and finger pitches
     variable xc 52.95
@@ -36,14 +38,9 @@ namespace eval fda_input {
     variable stub_fingers {4 12 21 30 39 48 57 65}
 }
 
-proc fda_input::fmt {value} {
-    return [format %.3f $value]
-}
+interp alias {} fda_input::fmt {} layout::um
 
-proc fda_input::rect {layer x1 y1 x2 y2} {
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    paint $layer
-}
+interp alias {} fda_input::rect {} layout::paint_box
 
 proc fda_input::pair_x {k} {
     variable xc
@@ -118,15 +115,7 @@ proc fda_input::pins_raw {} {
 }
 
 proc fda_input_pins {} {
-    set pins {}
-    dict for {net points} [fda_input::pins_raw] {
-        set rounded {}
-        foreach point $points {
-            lappend rounded [list [fda_input::fmt [lindex $point 0]] [fda_input::fmt [lindex $point 1]]]
-        }
-        dict set pins $net $rounded
-    }
-    return $pins
+    return [layout::snapped [fda_input::pins_raw]]
 }
 
 proc draw_fda_input {} {

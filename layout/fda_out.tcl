@@ -1,5 +1,7 @@
 # Output stage of albis_fda
 
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval fda_out {
     # Outline width (the height follows from the capacitors)
     variable width 94.62
@@ -50,9 +52,7 @@ namespace eval fda_out {
     variable side P
 }
 
-proc fda_out::fmt {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
+interp alias {} fda_out::fmt {} layout::um
 
 proc fda_out::name {text} {
     variable side

@@ -1,0 +1,28 @@
+# Drawing helpers of the albis_fda layout
+
+namespace eval layout {}
+
+# Snap a length in um to the 5 nm grid
+proc layout::um {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Paint the box between two corners given in um
+proc layout::paint_box {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]]um [um [expr {min($y1, $y2)}]]um \
+        [um [expr {max($x1, $x2)}]]um [um [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Pin centres on the grid, from a dict of nets to lists of points
+proc layout::snapped {pins} {
+    set result {}
+    dict for {net points} $pins {
+        set rounded {}
+        foreach point $points {
+            lappend rounded [list [um [lindex $point 0]] [um [lindex $point 1]]]
+        }
+        dict set result $net $rounded
+    }
+    return $result
+}
