@@ -48,18 +48,18 @@ symbols:
 	done
 	rm -rf xschem/simulations
 
-gmid: venv
+gmid: venv netlist layout
 	signoff sim $(BLOCKS) gmid --corner tt
 
 # The block testbenches at one corner
-blocks: venv netlist
+blocks: venv netlist layout
 	for bench in block_bias block_fda block_ni; do \
 	  signoff sim $(BLOCKS) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # The pulse rows expect 0.35 V, so other amplitudes exit 1 on a missed limit: read the figures.
 # Any other exit status is a failure.
-pulse: venv netlist
+pulse: venv netlist layout
 	signoff sim $(CONFIG) pulse --corner $(CORNER) --at amp=$(AMP); status=$$?; [ $$status -le 1 ]
 
 # The amplifier core, drawn by the Magic script in build/layout
@@ -81,13 +81,13 @@ extract: layout netlist
 	signoff run signoff/albis_fda.toml --only drc,lvs
 	signoff extract signoff/albis_fda.toml albis_fda
 
-typ: venv netlist
+typ: venv netlist layout
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) -m albis.plot $(RUNS)/pulse/tt/pulse.raw doc/typ_pulse.png \
-	  --title "ALBIS, 0.35 V pulse, tt, schematic (make typ)"
+	  --title "ALBIS, 0.35 V pulse, tt, extracted albis_fda (make typ)"
 
 # Every row at every corner, recorded with the run's time and verdict
-corners: venv netlist
+corners: venv netlist layout
 	@mkdir -p build/corners
 	start=$$(date +%s); signoff run $(CONFIG) | tee build/corners/run.log; status=$${PIPESTATUS[0]}; \
 	  seconds=$$(( $$(date +%s) - start )); verdict=$$(tail -n 1 build/corners/run.log); \
@@ -97,7 +97,7 @@ corners: venv netlist
 
 # Baselines over 200 mismatch samples at tt and ss_cold. The rows expect 30
 # samples, so a missed row exits 1 and is recorded; any other failure stops.
-mismatch: venv netlist
+mismatch: venv netlist layout
 	@mkdir -p build/mismatch
 	for corner in tt ss_cold; do \
 	  signoff sim $(CONFIG) baseline --corner $$corner --samples 200 | tee build/mismatch/$$corner.log; \
@@ -107,11 +107,11 @@ mismatch: venv netlist
 	$(PYTHON) -m albis.records mismatch build/mismatch runs/mismatch.md --plot doc/mismatch.png
 
 # Recovery after the outputs were held at VDD for 0.5 and 5 us, 30 samples
-hold: venv netlist
+hold: venv netlist layout
 	@mkdir -p build/hold
 	for corner in ss_cold ff_hot; do \
 	  signoff sim $(BLOCKS) hold --corner $$corner --samples 30 --at thold=0.5u,5u \
-	    | tee build/hold/$$corner.log || exit 1; \
+	    | tee build/hold/$$corner.log; [ $${PIPESTATUS[0]} -eq 0 ] || exit 1; \
 	  rm -rf build/hold/$$corner; cp -r build/signoff/albis_blocks.sim.hold/spec/hold build/hold/$$corner; \
 	done
 	$(PYTHON) -m albis.records hold build/hold runs/hold.md
@@ -119,7 +119,7 @@ hold: venv netlist
 # Each block's shortest testbench and the converter's at the crossings, one
 # folder a bench so that make -j runs the benches side by side. A missed row
 # exits 1 and is recorded; any other failure stops the target.
-crossings: venv netlist
+crossings: venv netlist layout
 	$(MAKE) $(CROSSING_BENCHES:%=build/crossings/%.log)
 	$(PYTHON) -m albis.records crossings build/crossings runs/crossings.md
 

@@ -14,7 +14,7 @@ A fully differential amplifier (FDA) at unity gain splits the pulse around an in
  IREF (10 uA) --> albis_bias --> 10 uA into each amplifier
 ```
 
-![OUTP, OUTN and the front-end source for a 0.35 V pulse at tt, schematic (make typ)](doc/typ_pulse.png)
+![OUTP, OUTN and the front-end source for a 0.35 V pulse at tt, with the extracted albis_fda (make typ)](doc/typ_pulse.png)
 
 ## Results
 

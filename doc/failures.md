@@ -44,10 +44,13 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 **Held case started without a trim.** The start-up case with the outputs at VDD held them from the operating point on, so the servo had never trimmed and the case could not show a freeze. The hold now starts at 1 us, after the converter has settled, and lasts 0.5 us.
 
-**ngspice stalled on the hold's edges.** A hold whose conductance had straight-line edges stopped with 'timestep too small' in the supply diode at sf_hot, a few ns before the edge. The edges are now smooth (a cubic step over 100 ns).
+**ngspice stalled on the hold's edges.** A hold whose conductance had straight-line edges stopped with 'timestep too small' in the supply diode at sf_hot, a few ns before the edge, and a 0.1 Ohm hold did the same at two of 30 mismatch samples at ss_cold. The edges are now smooth (a cubic step over 100 ns) and the hold is 1 Ohm. With the extracted core the start-up testbench still stalled in the diode at sf_cold and fs_hot as the hold began, so VDD now has 100 nF of board decoupling.
 
 **Forced outputs stopped the transient.** The first startup testbench held the outputs at VDD with ideal switches and fed the supply through a diode with an emission coefficient of 0.5. At the switches' release ngspice stopped with 'timestep too small' in the diode, and a 100 Ohm hold only pulled the outputs to 1.58 V against the output stages. The hold is now a 10 S conductance released linearly over 100 ns, and the series diode has ordinary parameters (is = 1 uA, n = 1).
 
 **Supply-ramp operating point at ss_cold.** With every source at 0 V most nodes float, and at -40 C gmin and source stepping both failed. The startup deck sets rshunt = 1 TOhm, which draws at most 4 pA a node.
 
 **Pin noise with a resistor held at 27 C.** A resistor instance with temp = 27 gave 15.66 nV/rtHz at 85 C where 15.0 was meant. The noise deck now measures the temperature with a 1 kOhm resistor of 1 %/K and sets the gain of the noise VCVS to sqrt(300.15 K / T), which gives 15.00 nV/rtHz at -40 and 85 C.
+
+**Block testbench of albis_fda out of time with the extracted core.** benches/blocks/fda.sp holds four copies of the amplifier and a 25 us transient. With the extracted albis_fda it did not finish within its 3 minute time-out at ss_cold_bcs while seven other runs shared the machine. Its time-out in benches/blocks.toml is now 12 minutes, since the block testbenches run outside CI.
+
