@@ -180,8 +180,9 @@ def corners(table, verdict, seconds, out):
     lines = ["# Corners", "",
              f"Made by `make corners` on {stamp()}: `signoff run signoff/albis.toml` took "
              f"{minutes} min {rest:02d} s and ended with `{verdict}`. The table is the one that "
-             "signoff wrote. Each row says whether it was judged on the schematics or on the "
-             "extracted albis_fda.", "", text, ""]
+             "signoff wrote. albis_fda is simulated from its extracted layout in every row and the "
+             "other blocks from their schematics, which is why signoff's status reads "
+             "'on the schematic'.", "", text, ""]
     Path(out).write_text("\n".join(lines))
     print(f"records: wrote {out}", flush=True)
 

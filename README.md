@@ -18,7 +18,7 @@ A fully differential amplifier (FDA) at unity gain splits the pulse around an in
 
 ## Results
 
-The table comes from the `signoff run signoff/albis.toml` recorded in runs/corners.md (2026-12-21). The amplifier core albis_fda is simulated from its extracted layout (Magic, capacitance only) and the other blocks from their schematics, so the "Extracted core" column is the signed figure. The "Schematics" column comes from a run of the same configuration on the same day before the layout key of albis_fda was set, with albis_fda from its schematic, which no longer carries wire loads. Each figure is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff.
+The table comes from the `signoff run signoff/albis.toml` recorded in runs/corners.md (2026-12-21). The amplifier core albis_fda is simulated from its extracted layout (Magic, capacitance only) and the other blocks from their schematics, so the "Extracted core" column is the signed figure. The "Schematics" column comes from a run of the same configuration at the same commit with the layout key of albis_fda taken out, so that albis_fda is simulated from its schematic, which no longer carries wire loads. Each figure is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff.
 
 | Row | Limit | Extracted core | Schematics |
 |---|---|---|---|
@@ -34,8 +34,8 @@ The table comes from the `signoff run signoff/albis.toml` recorded in runs/corne
 | OUTP baseline error, mean and 3 sigma of 30 samples | within 30 mV | 12.4 mV at ff_hot | -13.8 mV at ff_hot |
 | OUTN baseline error, mean and 3 sigma of 30 samples | within 30 mV | -11.5 mV at ff_hot | -14.4 mV at ff_hot |
 | Quiescent power | 16 mW | 8.26 mW at tt | 8.28 mW at tt |
-| Start-up and recovery | 20 us | 13.2 us at ss_hot | 13.2 us at ss_hot |
-| Recovery after a 0.5 us hold at VDD (the project's own row) | 1.5 us | 0.22 us at ff_hot | 0.22 us at ff_hot |
+| Start-up and recovery | 20 us | 13.5 us at ss_hot | 13.5 us at ss_hot |
+| Recovery after a 0.5 us hold at VDD (the project's own row) | 1.5 us | 0.21 us at ff_hot | 0.21 us at ff_hot |
 | Model against transistors | 1 % | not built yet | not built yet |
 
 The stretch goals are INL of 0.1 % (met) and noise of 150 uV (missed, 176 uV at ss_hot on the extracted core). With 15 nV/rtHz on each reference pin the noise is 209 uV at ss_hot. The drawn core alone (`signoff run signoff/albis_fda.toml`, with its network and both non-inverting stages as the load) keeps 65.3 deg of differential phase margin at ff_hot, and passes DRC and LVS. Open items are listed in signoff/pending.
