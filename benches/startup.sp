@@ -21,6 +21,7 @@ dsupply vdd_source vdd dsupply temp=27
 * board decoupling on VDD, without which ngspice stalls in the diode as a hold
 * starts at some crossings
 cdecouple vdd 0 100n
+
 iref 0 iref pwl(0 {(1 - ramp) * 10u} 10u 10u)
 bfe fe 0 v = {vfe} + {1.4 * overload} * crrc4(time - {tpulse})
 xdut in inref vblp vbln iref outp outn vdd 0 outp_f outn_f outp_f outn_f outp outn albis_core

@@ -26,7 +26,7 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 **Odd finger counts in common-centroid rows.** Each input device is 35 two-finger units, and the CMFB mirrors, cascodes and MB15 have odd finger counts, so no row of whole units is exactly common-centroid. Single fingers with their drains at the row ends make the input pair exact, and the fold stage uses separate diffusion islands, which leaves MM3 and MM4 half a finger pitch off the axis.
 
-**Phase margins moved with the extracted core.** At ff_hot the differential margin rose from 61.4 to 65.3 deg and the common-mode margin fell from 61.0 to 59.4 deg. With the lead capacitors left out, the differential loop now keeps 50.7 to 56.1 deg, so the planted fault that removes them is no longer caught (listed in signoff/pending), and a second planted fault bypasses the nulling resistors of albis_ni.
+**Phase margins moved with the extracted core.** At ff_hot the differential margin rose from 61.4 to 65.3 deg and the common-mode margin fell from 61.0 to 59.4 deg. With its lead capacitors left out, the differential loop now keeps 50.7 to 56.1 deg, so the planted fault that removes them is no longer caught (listed in signoff/pending), and a second planted fault bypasses the nulling resistors of albis_ni.
 
 ## albis_ni
 

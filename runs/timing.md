@@ -12,4 +12,4 @@ Read on 2026-12-21 from the file times of the `signoff run signoff/albis.toml` r
 | ac | 8 s | |
 | baseline | 7 s a sample | 30 samples a corner |
 
-A whole `signoff run signoff/albis.toml` took 4 min 35 s (28 min 42 s of CPU), and `signoff run signoff/albis_fda.toml` 46 s (2 min 24 s of CPU), so both together come to about 16 minutes on two cores.
+A whole `signoff run signoff/albis.toml` took 3 min 17 s in the run recorded in runs/corners.md and 4 min 35 s (28 min 42 s of CPU) in an earlier run of the same day, and `signoff run signoff/albis_fda.toml` took 46 s (2 min 24 s of CPU), so both together come to about 16 minutes on two cores. `.ci/run` on a clean clone took 5 min 35 s on 8 cores while the crossings ran beside it.
