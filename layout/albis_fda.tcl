@@ -37,18 +37,13 @@ namespace eval albis_fda {
 
     variable origins {}
     variable pins {}
-    variable vias {}
 }
 
 interp alias {} albis_fda::fmt {} layout::um
 
 interp alias {} albis_fda::rect {} layout::paint_box
 
-# Vias go in last, so that no later metal paints over them
-proc albis_fda::via_box {layer x1 y1 x2 y2} {
-    variable vias
-    lappend vias [list $layer $x1 $y1 $x2 $y2]
-}
+interp alias {} albis_fda::via_box {} layout::later
 
 proc albis_fda::via {layers x y {size 0.8}} {
     set half [expr {$size / 2.0}]
@@ -335,9 +330,7 @@ namespace eval albis_fda {
 puts "albis_fda: wiring"
 albis_fda::supplies
 albis_fda::signals
-foreach entry $albis_fda::vias {
-    albis_fda::rect {*}$entry
-}
+layout::paint_later
 
 # Write the layout
 select top cell

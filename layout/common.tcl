@@ -1,6 +1,8 @@
 # Drawing helpers of the albis_fda layout
 
-namespace eval layout {}
+namespace eval layout {
+    variable vias {}
+}
 
 # Snap a length in um to the 5 nm grid
 proc layout::um {value} {
@@ -25,4 +27,19 @@ proc layout::snapped {pins} {
         dict set result $net $rounded
     }
     return $result
+}
+
+# Vias go in last, so that no later metal paints over them. A cell paints its
+# own before another cell is edited, since the list is shared.
+proc layout::later {layer x1 y1 x2 y2} {
+    variable vias
+    lappend vias [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc layout::paint_later {} {
+    variable vias
+    foreach entry $vias {
+        paint_box {*}$entry
+    }
+    set vias {}
 }

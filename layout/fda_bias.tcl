@@ -128,27 +128,15 @@ namespace eval fda_bias {
     variable res_y 3.9
     variable res_pitch 1.9
     variable res_length 30.45
-
-    variable vias {}
 }
 
 interp alias {} fda_bias::fmt {} layout::um
 
 interp alias {} fda_bias::rect {} layout::paint_box
 
-# Vias go in last, so that no later metal paints over them
-proc fda_bias::via {layer x1 y1 x2 y2} {
-    variable vias
-    lappend vias [list $layer $x1 $y1 $x2 $y2]
-}
+interp alias {} fda_bias::via {} layout::later
 
-proc fda_bias::paint_vias {} {
-    variable vias
-    foreach entry $vias {
-        rect {*}$entry
-    }
-    set vias {}
-}
+interp alias {} fda_bias::paint_vias {} layout::paint_later
 
 proc fda_bias::device {name} {
     variable devices
@@ -279,7 +267,6 @@ proc fda_bias_pins {} {
 }
 
 proc draw_fda_bias {} {
-    set fda_bias::vias {}
     namespace eval fda_bias {
         # Start from an empty cell
         load fda_bias -force
