@@ -8,7 +8,8 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/albis_fda.gds
-CELLS := albis_bias albis_fda albis_fda_rnet albis_ni albis_ni_rnet
+MODEL := build/model/albis.osdi
+CELLS := albis_bias_ref albis_bias_out albis_fda albis_fda_rnet albis_ni albis_ni_rnet
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/albis.toml
 BLOCKS := benches/blocks.toml
@@ -18,7 +19,7 @@ CROSSING_BENCHES := block_bias block_fda block_ni pulse ac loop_fda loop_ni star
 AMP ?= 0.35
 CORNER ?= tt
 
-.PHONY: venv netlist symbols gmid blocks layout extract typ pulse hold corners mismatch crossings test clean
+.PHONY: venv netlist symbols gmid blocks layout model linearity extract typ pulse curves datasheet hold corners mismatch quad-mismatch crosstalk crossings test clean
 
 venv: $(VENV)/bin/python
 
@@ -57,6 +58,30 @@ blocks: venv netlist layout
 	  signoff sim $(BLOCKS) $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# The behavioural model, compiled, then fitted to the transistors at one corner
+$(MODEL): model/albis.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: venv netlist layout $(MODEL)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The model's linearity sweep and pile-up at tt and ss_cold, beside the
+# transistors' INL. A missed INL row exits 1, so read the figures; any other
+# failure of signoff stops. Missing files are recorded by albis.linearity.
+linearity: venv netlist layout $(MODEL)
+	start=$$(date +%s); \
+	for corner in tt ss_cold; do \
+	  signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) inl --corner $$corner; [ $$? -le 1 ] || exit 1; \
+	  rm -rf build/linearity/$$corner; mkdir -p build/linearity/$$corner; \
+	  cp build/signoff/albis.sim.model/spec/model/$$corner/model_parameters.txt build/linearity/$$corner/; \
+	  cp build/signoff/albis.sim.model/spec/model/$$corner/command.log build/linearity/$$corner/model.log; \
+	  cp build/signoff/albis.sim.inl/spec/inl/$$corner/inl.raw build/linearity/$$corner/; \
+	  cp build/signoff/albis.sim.inl/spec/inl/$$corner/post.log build/linearity/$$corner/inl.log; \
+	done; \
+	$(PYTHON) -m albis.linearity build/linearity --corners tt ss_cold --since $$start
+
 # The pulse rows expect 0.35 V, so other amplitudes exit 1 on a missed limit: read the figures.
 # Any other exit status is a failure.
 pulse: venv netlist layout
@@ -86,6 +111,21 @@ typ: venv netlist layout
 	$(PYTHON) -m albis.plot $(RUNS)/pulse/tt/pulse.raw doc/typ_pulse.png \
 	  --title "ALBIS, 0.35 V pulse, tt, extracted albis_fda (make typ)"
 
+# The datasheet's curves at tt. Pulses other than 0.35 V miss the function rows
+# and exit 1, and so may the noise bench on its stretch row: read the figures.
+curves: venv netlist layout
+	signoff sim $(CONFIG) pulse --corner tt --at amp=0.175,0.35,0.7; [ $$? -le 1 ]
+	signoff sim $(CONFIG) ac --corner tt; [ $$? -le 1 ]
+	signoff sim $(CONFIG) noise --corner tt; [ $$? -le 1 ]
+	$(PYTHON) -m albis.curves --pulse build/signoff/albis.sim.pulse/spec/pulse \
+	  --ac build/signoff/albis.sim.ac/spec/ac/tt --noise build/signoff/albis.sim.noise/spec/noise/tt \
+	  --record runs/curves.md
+
+# doc/datasheet.md and the README's results table, from the last sign-off run
+# (make corners) and the records in runs/
+datasheet: venv
+	$(PYTHON) -m albis.datasheet
+
 # Every row at every corner, recorded with the run's time and verdict
 corners: venv netlist layout
 	@mkdir -p build/corners
@@ -105,6 +145,26 @@ mismatch: venv netlist layout
 	  rm -rf build/mismatch/$$corner; cp -r build/signoff/albis.sim.baseline/spec/baseline build/mismatch/$$corner; \
 	done
 	$(PYTHON) -m albis.records mismatch build/mismatch runs/mismatch.md --plot doc/mismatch.png
+
+# The four-channel baseline over 30 mismatch samples at tt and ss_cold, each
+# corner in its own output folder. The rows expect no mismatch, so a missed row
+# exits 1 and is recorded; any other failure stops. JOBS=N limits the runs side by side.
+quad-mismatch: venv netlist layout
+	@mkdir -p build/quad_mismatch
+	for corner in tt ss_cold; do \
+	  signoff sim $(CONFIG) quad_baseline --corner $$corner --samples 30 $(if $(JOBS),-j $(JOBS)) \
+	    --out build/quad_mismatch/$$corner | tee build/quad_mismatch/$$corner.log; \
+	  status=$${PIPESTATUS[0]}; echo $$status > build/quad_mismatch/$$corner.exit; \
+	  [ $$status -le 1 ] || exit 1; \
+	done
+	$(PYTHON) -m albis.records quad mismatch build/quad_mismatch runs/quad_mismatch.md
+
+# Crosstalk against the baseline pins' decoupling at tt. Without decoupling the
+# crosstalk rows are missed and signoff exits 1, so read the figures.
+CROSSTALK := signoff sim $(CONFIG) quad_pulse --corner tt --at cdec=0,100n,1u --out build/crosstalk
+crosstalk: venv netlist layout
+	$(CROSSTALK) $(if $(JOBS),-j $(JOBS)); status=$$?; [ $$status -le 1 ]
+	$(PYTHON) -m albis.records quad crosstalk build/crosstalk/spec/quad_pulse runs/crosstalk.md --command "$(CROSSTALK)"
 
 # Recovery after the outputs were held at VDD for 0.5 and 5 us, 30 samples
 hold: venv netlist layout
@@ -136,7 +196,7 @@ build/crossings/%.log: FORCE
 FORCE:
 
 # Both configurations run even when the first fails, and either failure fails the target
-test: venv netlist layout
+test: venv netlist layout $(MODEL)
 	$(PYTHON) -m pytest -v tests
 	status=0; \
 	  signoff run $(CONFIG) || status=1; \

@@ -21,20 +21,20 @@ def header():
     return Path(path)
 
 
-def spiceinit(where):
-    """Write a .spiceinit that loads the kit's OSDI models on one thread."""
+def spiceinit(where, osdi=()):
+    """Write a .spiceinit that loads the kit's OSDI models, and any others, on one thread."""
     kit = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     models = sorted(kit.glob("*.osdi"))
     if not models:
         raise RuntimeError(f"no OSDI models in {kit}")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {model}" for model in models]
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {model}" for model in [*models, *osdi]]
     (where / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(name, text):
-    """Run deck text as NAME.sp in the run folder and return the log; raise on failure."""
-    where = folder()
-    spiceinit(where)
+def run(name, text, osdi=(), where=None):
+    """Run deck text as NAME.sp in `where` (by default the run folder) and return the log; raise on failure."""
+    where = Path(where) if where is not None else folder()
+    spiceinit(where, osdi)
     deck = where / f"{name}.sp"
     deck.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(where), PDK="ihp-sg13g2")

@@ -1,4 +1,4 @@
-"""Records of runs made outside CI: corners, mismatch, hold recovery and crossings."""
+"""Records of runs made outside CI: corners, mismatch, hold recovery, crossings and the four channels."""
 
 import argparse
 import datetime
@@ -33,10 +33,12 @@ def figures(log):
     return found
 
 
-def sampled(folder, name):
+def sampled(folder, name, nominal=False):
     """One figure from every sample's run.log under folder, grouped by the run's case.
 
     A run folder is named CASE_sample_N. Every sample must print the figure once.
+    With nominal set, the runs without mismatch that signoff makes beside the
+    samples for rows without samples are passed over.
     """
     groups = {}
     logs = sorted(Path(folder).glob("*/run.log"))
@@ -44,6 +46,8 @@ def sampled(folder, name):
         raise FileNotFoundError(f"no run.log under {folder}")
     for log in logs:
         match = SAMPLE.search(log.parent.name)
+        if not match and nominal:
+            continue
         if not match:
             raise ValueError(f"{log.parent.name} is not a sample's folder")
         values = figures(log).get(name)
@@ -171,6 +175,92 @@ def crossings(folder, out):
     Path(out).write_text("\n".join(lines))
 
 
+def quad_mismatch(folder, out):
+    """Four-channel baselines over mismatch samples, from build/quad_mismatch/CORNER.
+
+    Each corner's folder is signoff's output folder, and CORNER.exit beside it holds
+    signoff's exit status.
+    """
+    lines = ["# Four-channel baseline mismatch", "",
+             f"Made by `make quad-mismatch` on {stamp()}, with `signoff sim signoff/albis.toml "
+             "quad_baseline --corner CORNER --samples 30` on the netlists that signoff/albis.toml "
+             "simulates (the extracted albis_fda where its layout is set, the schematics elsewhere). "
+             "Each sample draws the mismatch of all four channels, with the front ends at 1.188, "
+             "1.196, 1.204 and 1.212 V and the baseline pins through the board and bond-wire model. "
+             "Errors are each output's rest level against its pin's set value. The rows quad_baseline_p "
+             "and quad_baseline_n hold the worst channel within 15 mV without mismatch, and the "
+             "specification's limit for one channel is 30 mV as mean plus or minus 3 sigma.", "",
+             "| Corner | Output | Samples | Worst channel, largest (mV) | Samples past 15 mV | "
+             "Every channel: mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |",
+             "|---|---|---|---|---|---|---|---|"]
+    statuses = []
+    corner_folders = sorted(path for path in Path(folder).iterdir() if path.is_dir())
+    if not corner_folders:
+        raise FileNotFoundError(f"no corner folders in {folder}")
+    for corner_folder in corner_folders:
+        runs = corner_folder / "spec" / "quad_baseline"
+        for output, side in (("OUTP", "p"), ("OUTN", "n")):
+            worst_values = np.concatenate(list(sampled(runs, f"error_{side}_mv", nominal=True).values()))
+            channels = np.concatenate([np.concatenate(list(sampled(runs, f"error_{side}{channel}_mv", nominal=True).values()))
+                                       for channel in range(1, 5)])
+            mean, sigma, edge = spread(channels)
+            past = int(np.sum(np.abs(worst_values) > 15))
+            print(f"records: quad mismatch {corner_folder.name} {output}: worst {worst(worst_values):.2f} mV, "
+                  f"{mean:.2f} +- 3 x {sigma:.2f} mV", flush=True)
+            lines.append(f"| {corner_folder.name} | {output} | {worst_values.size} | {worst(worst_values):.2f} | "
+                         f"{past} | {mean:.2f} | {sigma:.2f} | {edge:.2f} |")
+        status = (corner_folder.parent / f"{corner_folder.name}.exit").read_text().strip()
+        statuses.append(f"{status} at {corner_folder.name}")
+    lines += ["", "The last three columns take the four channels of every sample together. Beside the "
+              "samples, signoff runs the rows once without mismatch and exits with 1 when one is missed, "
+              f"which the target records rather than stops at. It exited with {', '.join(statuses)}.", ""]
+    Path(out).write_text("\n".join(lines))
+
+
+CAPACITANCE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def farads(text):
+    """A SPICE capacitance such as 100n or 0 in farads."""
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text} is not a capacitance")
+    return float(match[1]) * CAPACITANCE.get(match[2], 1.0)
+
+
+def crosstalk(folder, out, command):
+    """Crosstalk against the baseline pins' decoupling, from the runs of quad_pulse with --at cdec=..."""
+    rows = []
+    for log in sorted(Path(folder).glob("*/run.log")):
+        match = re.search(r"_cdec_([^_]+)$", log.parent.name)
+        if not match:
+            raise ValueError(f"{log.parent.name} is not a run with cdec set")
+        found = figures(log)
+        values = [found.get(name, [None])[-1] for name in ("crosstalk_one_pct", "crosstalk_three_pct", "vdiff_peak")]
+        if None in values:
+            raise ValueError(f"{log} lacks a figure of quad_pulse")
+        rows.append((farads(match[1]), match[1], *values))
+    if not rows:
+        raise FileNotFoundError(f"no run.log under {folder}")
+    lines = ["# Crosstalk against decoupling", "",
+             f"Made by `make crosstalk` on {stamp()}, with `{command}` on the netlists that "
+             "signoff/albis.toml simulates. Channel 1 takes a full-scale pulse (0.7 V, 250 ns peaking), "
+             "then channels 1 to 3 take one together, while channel 4 stays quiet. Crosstalk is the largest "
+             "excursion of channel 4's OUTP - OUTN from its rest level, in % of 1.4 V. Each baseline pin is "
+             "driven through 10 Ohm and decoupled at the pin by the capacitance given, with 10 mOhm of ESR, "
+             "then reaches the pad through 1 nH and 0.2 Ohm and each channel through 2 Ohm, and the supply "
+             "comes through 1 nH and 0.2 Ohm on VDD and on VSS. Where the table says none, the capacitor "
+             "is 0 F and carries no current. The rows quad_crosstalk_one and quad_crosstalk_three allow "
+             "0.1 %, so the run without decoupling misses them.", "",
+             "| Decoupling at VBLP and VBLN | One neighbour (%) | Three neighbours (%) | Channel 1 step (V) |",
+             "|---|---|---|---|"]
+    for value, text, one, three, step in sorted(rows):
+        name = "none" if value == 0 else re.sub(r"([fpnum]?)$", r" \1F", text, count=1)
+        print(f"records: crosstalk with {name}: {one:.4f} %, {three:.4f} %", flush=True)
+        lines.append(f"| {name} | {one:.4f} | {three:.4f} | {step:.4f} |")
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
 def corners(table, verdict, seconds, out):
     """The specification's table from a whole signoff run."""
     text = Path(table).read_text().strip()
@@ -196,18 +286,29 @@ def main():
         command.add_argument("out")
         if record == "mismatch":
             command.add_argument("--plot")
+    command = commands.add_parser("quad")
+    command.add_argument("kind", choices=("mismatch", "crosstalk"))
+    command.add_argument("folder")
+    command.add_argument("out")
+    command.add_argument("--command", help="the command that made the crosstalk runs")
     command = commands.add_parser("corners")
     command.add_argument("table")
     command.add_argument("out")
     command.add_argument("--verdict", required=True)
     command.add_argument("--seconds", type=float, required=True)
     args = parser.parse_args()
+    if args.record == "quad" and args.kind == "crosstalk" and not args.command:
+        parser.error("quad crosstalk needs --command")
     if args.record == "hold":
         hold(args.folder, args.out)
     elif args.record == "mismatch":
         mismatch(args.folder, args.out, args.plot)
     elif args.record == "crossings":
         crossings(args.folder, args.out)
+    elif args.record == "quad" and args.kind == "mismatch":
+        quad_mismatch(args.folder, args.out)
+    elif args.record == "quad":
+        crosstalk(args.folder, args.out, args.command)
     else:
         corners(args.table, args.verdict, args.seconds, args.out)
 

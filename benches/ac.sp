@@ -19,4 +19,5 @@ let corner_db = gain_db - 3
 meas ac f3db when gain_db_curve=corner_db fall=1
 let f3db_mhz = f3db / 1e6
 print f3db_mhz
+write ac.raw v(outp) v(outn)
 .endc

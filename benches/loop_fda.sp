@@ -3,7 +3,8 @@ ALBIS loop gain of the fully differential amplifier
 
 * Signoff drops these where its configuration lists the cell, so the same deck
 * serves as fda_alone in signoff/albis_fda.toml, where albis_fda alone is listed.
-.include ../build/netlist/albis_bias.spice
+.include ../build/netlist/albis_bias_ref.spice
+.include ../build/netlist/albis_bias_out.spice
 .include ../build/netlist/albis_fda_rnet.spice
 .include ../build/netlist/albis_ni.spice
 .include ../build/netlist/albis_ni_rnet.spice

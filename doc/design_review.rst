@@ -6,9 +6,9 @@ specification and the plan. Each finding below came with a failing case worked b
 hand from the kit's model files. The table gives the fix taken and the testbench or
 run that covers it. The rows named in the last column are the specification's rows
 in ``signoff/albis.limits.toml`` unless the table says otherwise. Findings 9 and 10
-come from a later review of the first cut's common-mode servo, and finding 12 from
-the review of the four-channel plan, whose other findings (11, 13 and 14) concern
-albis_quad, which is not built yet.
+come from a later review of the first cut's common-mode servo, and findings 11 to 14
+from the review of the four-channel plan. The rows whose names begin with quad are
+the project's own and stand in ``signoff/albis.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -123,12 +123,48 @@ albis_quad, which is not built yet.
        baseline_p and baseline_n with 30 samples, and ``make hold``
        (``runs/hold.md``: holds of 0.5 and 5 us, 30 samples at ss_cold and
        ff_hot).
+   * - 11
+     - A full-scale pulse in one channel changes the currents of VBLN and VBLP by
+       about 88 uA each and of a shared INREF by 35 uA. Through a bare 10 Ohm a
+       quiet channel's OUTP - OUTN moves by about 2.5 mV (0.175% of 1.4 V), and
+       three neighbours give 0.53%, against a crosstalk row of 0.1% that the plan
+       had sized on VBLN alone.
+     - high
+     - Each channel has its own INREF pin (finding 13). VBLP and VBLN are
+       reference pins, decoupled at the pin on the board (10 Ohm or less at DC and
+       1 uF or more), and routed on chip as a star from the pad with one branch a
+       channel. The bias gate lines PBIAS and PCASC carry 2 pF to VDD.
+     - Rows quad_crosstalk_one and quad_crosstalk_three (0.1%, bench
+       ``quad_pulse`` with the board, bond-wire and on-chip wire model) at the four
+       corners, and ``make crosstalk`` (``runs/crosstalk.md``), whose run without
+       decoupling checks the arithmetic.
    * - 12
      - A clamp on the servo node still lets it reach the bottom of a 6 sigma
        trim range, so after a hold a nominal sample restarts about 45 mV off.
      - medium
      - No clamp. The servo is frozen instead (finding 10).
      - As finding 10.
+   * - 13
+     - With one INREF for four front ends, each output baseline carries its own
+       front end's offset from that INREF at a gain of 1, so a front end 12 mV off
+       uses up what the 30 mV limit leaves after mismatch. A testbench that drives
+       every front end at 1.2 V can't show it.
+     - medium
+     - One INREF pin a channel, tied on the board to its own front end's baseline.
+     - Rows quad_baseline_p and quad_baseline_n (15 mV without mismatch, bench
+       ``quad_baseline``) at the four corners, with the front ends at 1.188,
+       1.196, 1.204 and 1.212 V and each INREF at its own front end's level.
+   * - 14
+     - A four-channel mismatch sample takes about four times as long as one
+       channel's, so 30 samples at four corners would add about 48 CPU minutes to
+       CI.
+     - medium
+     - CI runs ``quad_baseline`` without mismatch at each corner, with 15 mV that
+       leaves the rest of the 30 mV limit to each channel's own mismatch, and
+       ``quad_pulse`` runs two short cases on one quiet channel. The 30-sample
+       run is a make target.
+     - ``make quad-mismatch`` (``runs/quad_mismatch.md``, 30 samples at tt and
+       ss_cold), and the run time that ``.ci/run`` prints.
 
 Changes since the review
 ------------------------

@@ -76,3 +76,27 @@ def test_crossing_log_without_exit_fails(tmp_path):
     (tmp_path / "pulse.log").write_text("== ss_cold_bcs\npulse ss_cold_bcs: vdiff_peak=0.69\n")
     with pytest.raises(ValueError):
         records.crossings(tmp_path, tmp_path / "out.md")
+
+
+def test_quad_records_read_every_channel_and_decoupling(tmp_path):
+    print("records: four-channel mismatch and crosstalk", flush=True)
+    runs = tmp_path / "mismatch" / "tt" / "spec" / "quad_baseline"
+    runs.mkdir(parents=True)
+    for sample, offset in ((1, 0.0), (2, 20.0)):
+        text = "".join(f"error_{side}{channel}_mv = {offset + channel}\n"
+                       for side in "pn" for channel in range(1, 5))
+        write_log(runs, f"tt_sample_{sample}", text + f"error_p_mv = {offset + 4}\nerror_n_mv = {-offset - 4}\n")
+    write_log(runs, "tt", "error_p_mv = 4\nerror_n_mv = -4\n")
+    (tmp_path / "mismatch" / "tt.exit").write_text("1\n")
+    records.quad_mismatch(tmp_path / "mismatch", tmp_path / "quad_mismatch.md")
+    table = (tmp_path / "quad_mismatch.md").read_text()
+    assert "| tt | OUTP | 2 | 24.00 | 1 | 12.50 |" in table
+    assert "| tt | OUTN | 2 | -24.00 | 1 | 12.50 |" in table
+    assert "exited with 1 at tt" in table
+
+    for name, one in (("tt_cdec_1u", 0.004), ("tt_cdec_0", 0.2), ("tt_cdec_100n", 0.02)):
+        write_log(tmp_path, name, f"crosstalk_one_pct = {one}\ncrosstalk_three_pct = {3 * one}\nvdiff_peak = 1.4\n")
+    records.crosstalk(tmp_path, tmp_path / "crosstalk.md", "signoff sim")
+    rows = [line for line in (tmp_path / "crosstalk.md").read_text().splitlines() if line.startswith("| ")]
+    assert [row.split(" | ")[0] for row in rows[1:]] == ["| none", "| 100 nF", "| 1 uF"]
+    assert "| 0.2000 | 0.6000 |" in rows[1]

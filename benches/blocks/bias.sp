@@ -4,7 +4,8 @@ ALBIS bias distribution testbench
 * supply and reference, both ramped from 0 in 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
 iref vdd iref pwl(0 0 10u 10u)
-x1 iref ib_fda ib_nip ib_nin vdd 0 albis_bias
+xref iref pbias pcasc vdd 0 albis_bias_ref
+xout pbias pcasc ib_fda ib_nip ib_nin vdd 0 albis_bias_out
 
 * amplifier inputs, each behind an ammeter
 vfda ib_fda load_fda 0
@@ -17,7 +18,8 @@ xload_nin load_nin load_nin 0 0 sg13_hv_nmos w=10u l=2u ng=1
 * second copy with IB_NIN on a swept source, for output and supply sweeps
 vdd_dc vdd_dc 0 {vdd}
 iref_dc vdd_dc iref_dc 10u
-x2 iref_dc ib_fda_dc ib_nip_dc ib_nin_dc vdd_dc 0 albis_bias
+xref_dc iref_dc pbias_dc pcasc_dc vdd_dc 0 albis_bias_ref
+xout_dc pbias_dc pcasc_dc ib_fda_dc ib_nip_dc ib_nin_dc vdd_dc 0 albis_bias_out
 vfda_dc ib_fda_dc load_fda_dc 0
 xload_fda_dc load_fda_dc load_fda_dc 0 0 sg13_hv_nmos w=10u l=2u ng=1
 xload_nip_dc ib_nip_dc ib_nip_dc 0 0 sg13_hv_nmos w=10u l=2u ng=1

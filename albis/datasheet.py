@@ -1,0 +1,358 @@
+"""The datasheet, written from the last sign-off run and the records in runs/."""
+
+import argparse
+import json
+import re
+import tomllib
+from pathlib import Path
+
+README_START = "<!-- results table: written by make datasheet (albis/datasheet.py) -->"
+README_END = "<!-- end of results table -->"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+
+def tables(text):
+    """Every markdown table in a text, each as a list of rows of cells."""
+    found, current = [], []
+    for line in text.splitlines():
+        if line.startswith("|"):
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if not all(re.fullmatch(r":?-+:?", cell) for cell in cells):
+                current.append(cells)
+        elif current:
+            found.append(current)
+            current = []
+    if current:
+        found.append(current)
+    return found
+
+
+def markdown(rows):
+    """A table, header first, as markdown lines."""
+    lines = ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
+    return lines + ["| " + " | ".join(row) + " |" for row in rows[1:]]
+
+
+def record(path, table=True):
+    """A record's stamp sentence and its tables. A record without either can't be used."""
+    text = Path(path).read_text()
+    made = re.search(r"Made by `[^`]+` on [^,]+, commit \w+( with uncommitted changes)?", text)
+    found = tables(text)
+    if not made or (table and not found):
+        raise ValueError(f"{path}: no 'Made by' stamp or no table")
+    return made.group(0), found
+
+
+def sections(path):
+    """The tables under each second-level heading of a record, by heading."""
+    found = {}
+    for part in re.split(r"(?m)^## ", Path(path).read_text())[1:]:
+        heading, _, body = part.partition("\n")
+        found[heading.strip()] = tables(body)
+    if not found:
+        raise ValueError(f"{path}: no sections")
+    return found
+
+
+def rows_of(configuration):
+    """Name, about and stretch flag of every [[spec]] row, included files first."""
+    path = Path(configuration)
+    data = tomllib.loads(path.read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(Path(data["include"]))
+    return rows + [(row["name"], row.get("about", ""), row.get("stretch", False)) for row in data.get("spec", [])]
+
+
+def signoff_table(folder, configuration):
+    """The sign-off run's table, each row with its name, in the order of the configuration."""
+    found = tables((Path(folder) / "spec" / "table.md").read_text())
+    if not found or found[0][0][:3] != ["Row", "Limit", "Worst"]:
+        raise ValueError(f"{folder}/spec/table.md holds no sign-off table")
+    names = {about: (name, stretch) for name, about, stretch in rows_of(configuration)}
+    rows = []
+    for cells in found[0][1:]:
+        if cells[0] not in names:
+            raise ValueError(f"the row '{cells[0]}' of the sign-off table is not in {configuration}")
+        rows.append((*names[cells[0]], cells))
+    return rows
+
+
+def source(name):
+    if name == "model":
+        return "model against the extracted transistors"
+    return "transistors, extracted albis_fda"
+
+
+def status(cells):
+    """The sign-off status, in the terms of this design: albis_fda is extracted in every row."""
+    text = cells[7].replace("on the schematic", "").replace("  ", " ").strip()
+    return text or "not measured"
+
+
+def spec_rows(rows, quad):
+    header = ["Row", "Name", "Limit", "Worst", "Where", "Source", "Status"]
+    body = []
+    for name, stretch, cells in rows:
+        if name.startswith("quad_") != quad:
+            continue
+        worst = f"{cells[2]} {cells[3]}".strip() if cells[2] else "no value"
+        body.append([cells[0], name, f"{cells[1]} {cells[3]}".strip(), worst, cells[4] or "-", source(name), status(cells)])
+    return [header] + body
+
+
+def model_parameters(folder):
+    """The model's fitted parameters and error at each corner of the sign-off run."""
+    header = ["Corner", "Gain from source", "f0 (MHz)", "q", "Slew (V/us)", "c3 (1/V2)", "Density (nV/rtHz)",
+              "Noise, transistors / model (uV)", "Error (%)"]
+    rows = [header]
+    for corner in CORNERS:
+        log = Path(folder) / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise FileNotFoundError(f"{log} is missing: the sign-off run has no model bench at {corner}")
+        values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+        wanted = ["gain_source", "f0_mhz", "q", "slew_v_us", "c3", "density_nv", "vn_uv", "model_vn_uv", "error_pct"]
+        if missing := [name for name in wanted if name not in values]:
+            raise ValueError(f"{log}: no value for {', '.join(missing)}")
+        number = {name: float(values[name]) for name in wanted}
+        rows.append([corner, f"{number['gain_source']:.4f}", f"{number['f0_mhz']:.2f}", f"{number['q']:.3f}",
+                     f"{number['slew_v_us']:.1f}", f"{number['c3']:.2e}", f"{number['density_nv']:.1f}",
+                     f"{number['vn_uv']:.1f} / {number['model_vn_uv']:.1f}", f"{number['error_pct']:.3f}"])
+    return rows
+
+
+def quad_power(folder, single):
+    """Supply power of the four channels at each corner, from the sign-off run's quad_pulse logs."""
+    rows = [["Corner", "Four channels (mW)", "A channel (mW)"]]
+    for corner in CORNERS:
+        log = Path(folder) / "spec" / "quad_pulse" / corner / "run.log"
+        if not log.is_file():
+            raise FileNotFoundError(f"{log} is missing: the sign-off run has no quad_pulse at {corner}")
+        found = re.findall(r"(?m)^power_mw\s*=\s*(\S+)", log.read_text())
+        if not found:
+            raise ValueError(f"{log} prints no power_mw")
+        total = float(found[-1])
+        rows.append([corner, f"{total:.2f}", f"{total / 4:.2f}"])
+    return rows + [["tt, one converter (row power)", "", single]]
+
+
+def pending(path):
+    """The open items, each as (key, reason)."""
+    items = []
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            items.append((key, reason.strip()))
+    return items
+
+
+def write(args):
+    folder = Path(args.signoff)
+    report = json.loads((folder / "report.json").read_text())
+    corners_stamp, corner_tables = record(args.runs / "corners.md")
+    rows = signoff_table(folder, args.config)
+    if tables((folder / "spec" / "table.md").read_text())[0] != corner_tables[0]:
+        raise ValueError("runs/corners.md does not hold the last sign-off run's table: run make corners")
+    run = f"`signoff run {args.config}`, {corners_stamp[corners_stamp.index(' on ') + 4:]} (runs/corners.md)"
+    records = {name: record(args.runs / f"{name}.md", table=name != "crossings") for name in
+               ("mismatch", "hold", "crossings", "linearity", "quad_mismatch", "crosstalk", "curves")}
+
+    def stamp(name):
+        text = records[name][0]
+        return text[text.index("`"):]
+
+    open_items = pending(args.pending)
+    spec = spec_rows(rows, quad=False)
+    power = next((f"{cells[2]} {cells[3]}" for name, _, cells in rows if name == "power"), "no value")
+    quad = spec_rows(rows, quad=True)
+    lines = [
+        "<!-- Generated by make datasheet (albis/datasheet.py) from the last sign-off run and the records in runs/."
+        " Edit the generator, not this file. -->",
+        "",
+        "# ALBIS single-ended to differential converter",
+        "",
+        "ALBIS takes the unipolar shaped pulse of a silicon-photomultiplier front end and drives a differential link "
+        "with 75 dB of dynamic range, 1.4 V peak over 250 uV rms. It is built on IHP SG13G2 with sg13_hv MOS, "
+        "rppd resistors and cap_cmim capacitors, and runs from one supply of 3.0 to 3.6 V at -40 to 85 C.",
+        "",
+        "A fully differential amplifier (FDA) at unity gain splits the pulse around an internal common mode of 1.2 V, "
+        "set by a divider between the baseline pins. Two non-inverting stages of gain 2 follow, each referred to the "
+        "opposite baseline pin, so OUTP rests at VBLP (0.85 V) and OUTN at VBLN (1.55 V). A full-scale pulse of 0.7 V "
+        "moves OUTP up to VBLN and OUTN down to VBLP, so a unipolar pulse uses the whole differential range of -0.7 "
+        "to +0.7 V. This baseline-shifted split output is the technique of the design.",
+        "",
+        "```",
+        " front end (1.2 V + pulse)",
+        "   --[1k]-- IN --4k--+ SUMP   OUTP_F    +--------+",
+        "                     |  +-----+ --------| NI P   |--- OUTP  0.85 -> 1.55 V, reference VBLN",
+        " INREF -----5k-------+--| FDA |         | gain 2 |",
+        "                SUMN    | CM  | --------| NI N   |--- OUTN  1.55 -> 0.85 V, reference VBLP",
+        " VBLP, VBLN --2 x 20k-- VCMREF--+-----+ OUTN_F  +--------+",
+        " IREF (10 uA) --> albis_bias_ref --> albis_bias_out --> 10 uA into each amplifier",
+        "```",
+        "",
+        "The FDA is a PMOS-input folded cascode with a class-AB second stage, Miller compensation and a resistive-sense "
+        "common-mode loop, beside which a slow servo trims the fold sinks and freezes while the common mode is far off. "
+        "Each non-inverting stage is a folded cascode with a class-AB output.",
+        "",
+        "## Changes from the reference design",
+        "",
+        "The design follows \"Single-Ended to Differential Output Converter for a 4-Channel Front-End Integrated Circuit "
+        "in Liquid Argon\" (Sections II and III) with two changes:",
+        "",
+        "- One supply of 3.0 to 3.6 V replaces the split supplies of plus and minus 1.25 V. The signal levels are "
+        "moved up so that the front-end baseline, INREF and the internal common mode sit at 1.2 V.",
+        "- The temperature range is the industrial -40 to 85 C instead of 87 K.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Current | What you must provide |",
+        "|---|---|---|",
+        "| IN | presents 5 kOhm with the front end's 1 kOhm, up to 105 uA at full scale | the front end's output through 1 kOhm, which is part of the gain |",
+        "| INREF | up to 35 uA, both directions | the channel's own front-end baseline, 10 Ohm or less, 15 nV/rtHz or less |",
+        "| VBLP | sinks up to 110 uA at rest; reverses above about 1.2 times full scale | 0.85 V, 10 Ohm or less at DC, 15 nV/rtHz or less, 1 uF or more at the pin |",
+        "| VBLN | sources up to 110 uA at rest; reverses above about 1.2 times full scale | 1.55 V, 10 Ohm or less at DC, 15 nV/rtHz or less, 1 uF or more at the pin |",
+        "| IREF | 10 uA into the pin | a high-impedance current source |",
+        "| OUTP, OUTN | | the link: up to 5 pF to VSS on each and 100 kOhm between them |",
+        "| VDD, VSS | | 3.0 to 3.6 V, decoupled at the pins |",
+        "",
+        "INREF, VBLP and VBLN are reference inputs that carry signal current, like the reference pins of an ADC. "
+        "Their source impedance becomes gain error, baseline error and crosstalk, and their noise reaches the outputs: "
+        "VBLN - VBLP at a gain of 1 and INREF at a gain of 2. The source on VBLP and VBLN must both source and sink. "
+        "While VDD is off, keep every input below VDD + 0.3 V, because the resistor networks would otherwise "
+        "back-power VDD through the output devices.",
+        "",
+        "## Specification",
+        "",
+        f"Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot "
+        f"(3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from {run}, which "
+        f"ended {report['verdict']}. The amplifier core albis_fda is simulated from its extracted layout (Magic, "
+        "capacitance only) and the other blocks from their schematics with estimated wire loads. The model row "
+        "compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean "
+        "plus 3 sigma of 30 fixed-seed mismatch samples.",
+        "",
+        *markdown(spec),
+        "",
+        "Stretch rows are printed and gate nothing. Each block's testbench and the converter's were also run at eight "
+        "crossings of process, supply, temperature and passives, such as slow and cold with best-case passives and fast "
+        f"and hot at the low supply. runs/crossings.md holds what each printed there ({stamp('crossings')}).",
+        "",
+        "## Curves",
+        "",
+        f"The curves come from {stamp('curves')} (runs/curves.md), at tt with the extracted albis_fda.",
+        "",
+        "![Pulse response at 0.175, 0.35 and 0.7 V, tt, extracted albis_fda (make curves)](pulse_response.png)",
+        "",
+        "![Frequency response from the front-end source, tt, extracted albis_fda (make curves)](frequency_response.png)",
+        "",
+        "![Output noise density, tt, extracted albis_fda (make curves)](noise_density.png)",
+        "",
+        *markdown(records["curves"][1][0]),
+        "",
+        "## Linearity and pile-up",
+        "",
+        f"These records use the behavioural model, fitted to the transistors at each corner, because they are too "
+        f"long for the transistors: {stamp('linearity')} (runs/linearity.md).",
+        "",
+        "![INL of the model's sweep with the transistors' eight points (make linearity)](linearity_inl.png)",
+        "",
+        "![Pile-up against rate, model (make linearity)](pileup.png)",
+        "",
+        *[line for corner, found in sections(args.runs / "linearity.md").items()
+          for line in [f"### {corner}", ""] + [part for table in found for part in markdown(table) + [""]]],
+        "## Baselines",
+        "",
+        f"Each baseline was also run with 200 mismatch samples at tt and ss_cold: {stamp('mismatch')} "
+        "(runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records "
+        f"({stamp('hold')}).",
+        "",
+        "![Baseline errors over 200 mismatch samples, extracted albis_fda (make mismatch)](mismatch.png)",
+        "",
+        *markdown(records["mismatch"][1][0]),
+        "",
+        *markdown(records["hold"][1][0]),
+        "",
+        "## Behavioural model",
+        "",
+        "model/albis.va holds the differential gain, a pole pair, a slew limit on its first state, cubic compression "
+        "and a white output noise density, with OUTP and OUTN built around VBLP and VBLN. The model bench fits "
+        "these at each corner from the transistors (frequency response, a full-scale step, pulses of 0.1 and "
+        "0.5 V, and .noise) and compares peaks at 0.35 and 0.7 V. The fitted parameters of the sign-off run:",
+        "",
+        *markdown(model_parameters(folder)),
+        "",
+        "## Four channels",
+        "",
+        "albis_quad holds four channels that share the bias reference, IREF, VBLP, VBLN and the supply. Each channel "
+        "has its own INREF pin, which you tie to its own front end's baseline. VBLP and VBLN are routed as a star "
+        "from the pads. The quad testbenches model each baseline pin as the board sees it: the source through "
+        "10 Ohm, 1 uF with 10 mOhm of ESR at the pin, 1 nH and 0.2 Ohm of bond wire and 2 Ohm of on-chip wire to "
+        "each channel, with the supply through 1 nH and 0.2 Ohm. Crosstalk is the largest excursion of the quiet "
+        "channel's OUTP - OUTN in % of 1.4 V.",
+        "",
+        *markdown(quad),
+        "",
+        "Quiescent power of albis_quad, from the same sign-off run's quad_pulse testbench, with the single "
+        "converter's power row for comparison:",
+        "",
+        *markdown(quad_power(folder, power)),
+        "",
+        f"Crosstalk against the decoupling of the baseline pins ({stamp('crosstalk')}, runs/crosstalk.md):",
+        "",
+        *[line for table in records["crosstalk"][1] for line in markdown(table) + [""]],
+        f"With mismatch, 30 samples at tt and ss_cold ({stamp('quad_mismatch')}, runs/quad_mismatch.md):",
+        "",
+        *markdown(records["quad_mismatch"][1][0]),
+        "",
+        "## Layout",
+        "",
+        "![albis_fda, drawn by layout/albis_fda.tcl (make layout)](albis_fda_layout.png)",
+        "",
+        "The amplifier core albis_fda is drawn and extracted. The output stages with their Miller capacitors sit "
+        "left (OUTP) and right (OUTN) of a vertical axis, the input pair above the fold stage on that axis, and the "
+        "bias, CMFB and common-mode servo below. The input pair is common-centroid over two rows with dummies. The "
+        "other blocks are schematics.",
+        "",
+        "## What is not met",
+        "",
+    ]
+    if open_items:
+        lines += ["These items are open in signoff/pending:", "", "| Item | Reason |", "|---|---|"]
+        lines += [f"| {key} | {reason} |" for key, reason in open_items]
+    else:
+        lines += ["signoff/pending is empty."]
+    missed = [(name, cells) for name, stretch, cells in rows if "missed" in cells[7] or not cells[2]]
+    lines += ["", "Rows that the sign-off run did not meet: " +
+              (", ".join(f"{name} ({cells[2] or 'no value'} {cells[3]} at {cells[4] or 'no corner'}, {status(cells)})"
+                         for name, cells in missed) if missed else "none") + "."]
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print(f"datasheet: wrote {args.out}", flush=True)
+    readme(args.readme, spec, run)
+
+
+def readme(path, spec, run):
+    """Put the specification table, as the datasheet has it, between the README's markers."""
+    text = Path(path).read_text()
+    if README_START not in text or README_END not in text:
+        raise ValueError(f"{path} has no results-table markers")
+    head, rest = text.split(README_START, 1)
+    _, tail = rest.split(README_END, 1)
+    block = [README_START, "", f"From {run}. The full table, with the quad's rows, is in doc/datasheet.md.", "",
+             *markdown(spec), "", README_END]
+    Path(path).write_text(head + "\n".join(block) + tail)
+    print(f"datasheet: wrote the results table of {path}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md from the last sign-off run and runs/.")
+    parser.add_argument("--signoff", default="build/signoff/albis", help="the sign-off run's folder")
+    parser.add_argument("--config", default="signoff/albis.toml")
+    parser.add_argument("--runs", type=Path, default=Path("runs"))
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--readme", default="README.md")
+    write(parser.parse_args())
+
+
+if __name__ == "__main__":
+    main()

@@ -54,3 +54,9 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 **Block testbench of albis_fda out of time with the extracted core.** benches/blocks/fda.sp holds four copies of the amplifier and a 25 us transient. With the extracted albis_fda it did not finish within its 3 minute time-out at ss_cold_bcs while seven other runs shared the machine. Its time-out in benches/blocks.toml is now 12 minutes, since the block testbenches run outside CI.
 
+
+**Four-channel samples 260 to 485 mV off (tt, mismatch).** Two of 30 samples of quad_baseline failed their operating point, and ngspice's fallback to a transient operating point left the 1 uF capacitors at the baseline pins uncharged (VCMREF at 0.76 V). Through 10 Ohm they charge with a 10 us time constant, so after 2 us every channel read OUTP 262 mV and OUTN 485 mV low. More Newton iterations and gmin and source steps did not help. 1 TOhm from every node to ground lets every sample converge, and the testbench now prints no figure when the pins move during the run.
+
+## Behavioural model
+
+**Peaks 3.7 % high with two real poles (tt).** The first fit gave the model two real poles, fitted to the complex response from the front-end source. The converter's response is flat to within 0.03 % up to 1 MHz and carries about 16 ns of excess phase from its three stages, so the fit put both poles at 16.9 MHz and raised the gain to 2.085 to follow the phase. The model's pulses came out 3.7 % above the transistors'. The poles are now a pair with a natural frequency and a quality factor, fitted to the magnitude alone down to 6 dB below the low-frequency gain, since a delay moves a pulse in time and not in height. The error fell to 0.15 to 0.20 % at the four corners.
