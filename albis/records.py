@@ -70,10 +70,12 @@ def spread(values):
 
 
 def commit():
+    """The commit, and whether a source differs from it. Records and plots in runs/ and doc/ don't count."""
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True)
-    if done.returncode != 0:
+    state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":(exclude)runs", ":(exclude)doc/*.png", ":(exclude)doc/datasheet.md",
+                            ":(exclude)README.md"], capture_output=True, text=True)
+    if done.returncode != 0 or state.returncode != 0:
         return "unknown"
     return done.stdout.strip() + (" with uncommitted changes" if state.stdout.strip() else "")
 

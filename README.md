@@ -14,6 +14,8 @@ A fully differential amplifier (FDA) at unity gain splits the pulse around an in
  IREF (10 uA) --> albis_bias_ref --> albis_bias_out --> 10 uA into each amplifier
 ```
 
+albis_quad places four channels on one bias reference, one IREF, shared VBLP and VBLN pins routed as a star, and one supply, with an INREF pin for each channel. A behavioural model in Verilog-A (model/albis.va), fitted to the transistors at each corner, carries the records that are too long for them.
+
 ![OUTP, OUTN and the front-end source for a 0.35 V pulse at tt, with the extracted albis_fda (make typ)](doc/typ_pulse.png)
 
 ## Results

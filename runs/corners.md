@@ -1,6 +1,6 @@
 # Corners
 
-Made by `make corners` on 2026-12-21, commit 8faf334 with uncommitted changes: `signoff run signoff/albis.toml` took 4 min 22 s and ended with `SIGNOFF OPEN albis (not signed off): 2 passed; open: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The table is the one that signoff wrote. albis_fda is simulated from its extracted layout in every row and the other blocks from their schematics, which is why signoff's status reads 'on the schematic'.
+Made by `make corners` on 2026-12-21, commit 15a8ea0 with uncommitted changes: `signoff run signoff/albis.toml` took 5 min 29 s and ended with `SIGNOFF OPEN albis (not signed off): 2 passed; open: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The table is the one that signoff wrote. albis_fda is simulated from its extracted layout in every row and the other blocks from their schematics, which is why signoff's status reads 'on the schematic'.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
