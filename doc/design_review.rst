@@ -169,7 +169,7 @@ the project's own and stand in ``signoff/albis.toml``.
 Changes since the review
 ------------------------
 
-The first cut departs from the reviewed plan in three places, each for a reason
+The design departs from the reviewed plan in four places, each for a reason
 found in simulation:
 
 * The FDA input pair is 0.7 um long, not 0.5 um, at the same W/L. At 0.5 um the
@@ -183,3 +183,8 @@ found in simulation:
 * The capacitors across the FDA feedback resistors are 0.75 pF, about 40% of
   the summing node's 2 pF, below the planned half to all. The differential loop
   keeps 61 deg or more at every corner with it, and the bandwidth stays higher.
+* The behavioural model's two poles are a pair with a natural frequency and a
+  quality factor, fitted to the magnitude of the chain's response, rather than
+  two real poles. The chain is flat to 0.03% at 1 MHz and carries about 16 ns of
+  excess phase, so two real poles fitted to the complex response put the
+  model's pulses 3.7% high, against 0.15 to 0.20% with the pair.

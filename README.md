@@ -24,7 +24,7 @@ The datasheet, doc/datasheet.md, gives the pins and their requirements, the spec
 
 <!-- results table: written by make datasheet (albis/datasheet.py) -->
 
-From `signoff run signoff/albis.toml`, 2026-12-21, commit 8faf334 with uncommitted changes (runs/corners.md). The full table, with the quad's rows, is in doc/datasheet.md.
+From `signoff run signoff/albis.toml`, 2026-12-21, commit 15a8ea0 with uncommitted changes (runs/corners.md). The full table, with the quad's rows, is in doc/datasheet.md.
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|

@@ -41,7 +41,7 @@ INREF, VBLP and VBLN are reference inputs that carry signal current, like the re
 
 ## Specification
 
-Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from `signoff run signoff/albis.toml`, 2026-12-21, commit 8faf334 with uncommitted changes (runs/corners.md), which ended OPEN. The amplifier core albis_fda is simulated from its extracted layout (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads. The model row compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean plus 3 sigma of 30 fixed-seed mismatch samples.
+Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from `signoff run signoff/albis.toml`, 2026-12-21, commit 15a8ea0 with uncommitted changes (runs/corners.md), which ended OPEN. The amplifier core albis_fda is simulated from its extracted layout (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads. The model row compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean plus 3 sigma of 30 fixed-seed mismatch samples.
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Stretch rows are printed and gate nothing. Each block's testbench and the conver
 
 ## Curves
 
-The curves come from `make curves` on 2026-12-21, commit 8faf334 with uncommitted changes (runs/curves.md), at tt with the extracted albis_fda.
+The curves come from `make curves` on 2026-12-21, commit 459586d (runs/curves.md), at tt with the extracted albis_fda.
 
 ![Pulse response at 0.175, 0.35 and 0.7 V, tt, extracted albis_fda (make curves)](pulse_response.png)
 
@@ -88,7 +88,7 @@ The curves come from `make curves` on 2026-12-21, commit 8faf334 with uncommitte
 
 ## Linearity and pile-up
 
-These records use the behavioural model, fitted to the transistors at each corner, because they are too long for the transistors: `make linearity` on 2026-12-21, commit 8faf334 with uncommitted changes (runs/linearity.md).
+These records use the behavioural model, fitted to the transistors at each corner, because they are too long for the transistors: `make linearity` on 2026-12-21, commit 15a8ea0 with uncommitted changes (runs/linearity.md).
 
 ![INL of the model's sweep with the transistors' eight points (make linearity)](linearity_inl.png)
 
@@ -166,16 +166,16 @@ These records use the behavioural model, fitted to the transistors at each corne
 
 ## Baselines
 
-Each baseline was also run with 200 mismatch samples at tt and ss_cold: `make mismatch` on 2026-12-21, commit d0cb4f3 with uncommitted changes (runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records (`make hold` on 2026-12-21, commit d0cb4f3 with uncommitted changes).
+Each baseline was also run with 200 mismatch samples at tt and ss_cold: `make mismatch` on 2026-12-21, commit 459586d (runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records (`make hold` on 2026-12-21, commit d0cb4f3 with uncommitted changes).
 
 ![Baseline errors over 200 mismatch samples, extracted albis_fda (make mismatch)](mismatch.png)
 
 | Corner | Output | Samples | Mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
 |---|---|---|---|---|---|
-| ss_cold | OUTP | 200 | 0.88 | 3.20 | 10.48 |
-| ss_cold | OUTN | 200 | -1.24 | 3.33 | -11.23 |
-| tt | OUTP | 200 | 0.91 | 3.53 | 11.51 |
-| tt | OUTN | 200 | -1.41 | 3.67 | -12.42 |
+| ss_cold | OUTP | 200 | 0.74 | 2.79 | 9.12 |
+| ss_cold | OUTN | 200 | -1.28 | 3.03 | -10.38 |
+| tt | OUTP | 200 | 0.72 | 3.07 | 9.93 |
+| tt | OUTN | 200 | -1.48 | 3.34 | -11.50 |
 
 | Corner | Hold | Samples | Largest error (mV) | Mean of the larger error (mV) | Largest error before the hold (mV) |
 |---|---|---|---|---|---|
@@ -217,7 +217,7 @@ Quiescent power of albis_quad, from the same sign-off run's quad_pulse testbench
 | ff_hot | 37.16 | 9.29 |
 | tt, one converter (row power) |  | 8.2598 mW |
 
-Crosstalk against the decoupling of the baseline pins (`make crosstalk` on 2026-12-21, commit 8faf334 with uncommitted changes, runs/crosstalk.md):
+Crosstalk against the decoupling of the baseline pins (`make crosstalk` on 2026-12-21, commit 459586d, runs/crosstalk.md):
 
 | Decoupling at VBLP and VBLN | One neighbour (%) | Three neighbours (%) | Channel 1 step (V) |
 |---|---|---|---|
@@ -225,7 +225,7 @@ Crosstalk against the decoupling of the baseline pins (`make crosstalk` on 2026-
 | 100 nF | 0.0296 | 0.0869 | 1.3981 |
 | 1 uF | 0.0046 | 0.0135 | 1.3983 |
 
-With mismatch, 30 samples at tt and ss_cold (`make quad-mismatch` on 2026-12-21, commit 8faf334 with uncommitted changes, runs/quad_mismatch.md):
+With mismatch, 30 samples at tt and ss_cold (`make quad-mismatch` on 2026-12-22, commit 459586d, runs/quad_mismatch.md):
 
 | Corner | Output | Samples | Worst channel, largest (mV) | Samples past 15 mV | Every channel: mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
@@ -246,7 +246,6 @@ These items are open in signoff/pending:
 
 | Item | Reason |
 |---|---|
-| datasheet | doc/datasheet.md with the signoff table, the pin requirements and plots (make datasheet) is not built yet |
 | noise_stretch | the stretch goal of 150 uV is missed, 175.8 uV at ss_hot with the extracted albis_fda (runs/corners.md); three recorded attempts (runs/noise_attempts.md) reached 134.9 uV only with the FDA network at 2 and 3 kOhm, which leaves 0.45 % of the gain window, so the design keeps its 5 kOhm network; stretch rows gate nothing |
 | albis:faults:lead_caps_out | listed miss: with the extracted albis_fda, pm_fda without the FDA lead capacitors reads 50.7 to 56.1 deg at the four corners (signoff run of 2026-12-21), above the 50 deg limit, so the row does not catch this fault; it stays in as a miss, and ni_nulling_bypassed is the circuit fault that is caught |
 

@@ -1,6 +1,6 @@
 # Curves
 
-Made by `make curves` on 2026-12-21, commit 8faf334 with uncommitted changes, with `signoff sim signoff/albis.toml BENCH --corner tt` for the pulse bench at three amplitudes and for the ac and noise benches, on the netlists that signoff/albis.toml simulates (the extracted albis_fda, the schematics elsewhere). The plots are doc/pulse_response.png, doc/frequency_response.png and doc/noise_density.png.
+Made by `make curves` on 2026-12-21, commit 459586d, with `signoff sim signoff/albis.toml BENCH --corner tt` for the pulse bench at three amplitudes and for the ac and noise benches, on the netlists that signoff/albis.toml simulates (the extracted albis_fda, the schematics elsewhere). The plots are doc/pulse_response.png, doc/frequency_response.png and doc/noise_density.png.
 
 | Figure | Value |
 |---|---|

@@ -1,6 +1,6 @@
 # Four-channel baseline mismatch
 
-Made by `make quad-mismatch` on 2026-12-21, commit 8faf334 with uncommitted changes, with `signoff sim signoff/albis.toml quad_baseline --corner CORNER --samples 30` on the netlists that signoff/albis.toml simulates (the extracted albis_fda where its layout is set, the schematics elsewhere). Each sample draws the mismatch of all four channels, with the front ends at 1.188, 1.196, 1.204 and 1.212 V and the baseline pins through the board and bond-wire model. Errors are each output's rest level against its pin's set value. The rows quad_baseline_p and quad_baseline_n hold the worst channel within 15 mV without mismatch, and the specification's limit for one channel is 30 mV as mean plus or minus 3 sigma.
+Made by `make quad-mismatch` on 2026-12-22, commit 459586d, with `signoff sim signoff/albis.toml quad_baseline --corner CORNER --samples 30` on the netlists that signoff/albis.toml simulates (the extracted albis_fda where its layout is set, the schematics elsewhere). Each sample draws the mismatch of all four channels, with the front ends at 1.188, 1.196, 1.204 and 1.212 V and the baseline pins through the board and bond-wire model. Errors are each output's rest level against its pin's set value. The rows quad_baseline_p and quad_baseline_n hold the worst channel within 15 mV without mismatch, and the specification's limit for one channel is 30 mV as mean plus or minus 3 sigma.
 
 | Corner | Output | Samples | Worst channel, largest (mV) | Samples past 15 mV | Every channel: mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
