@@ -64,7 +64,7 @@ Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot 
 | Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.20165 % | ff_hot | model against the extracted transistors | met |
 | Time from the release of outputs held at VDD for 0.5 us until both outputs stay within 30 mV of their set baselines | release | at most 1.5 us | 0.21268 us | ff_hot | transistors, extracted albis_fda | met |
 
-Stretch rows are printed and gate nothing. Each block's testbench and the converter's were also run at eight crossings of process, supply, temperature and passives, such as slow and cold with best-case passives and fast and hot at the low supply. runs/crossings.md holds what each printed there (`make crossings` on 2026-12-21, commit f10319a).
+Stretch rows are printed and gate nothing. Each block's testbench and the converter's were also run at eight crossings of process, supply, temperature and passives, such as slow and cold with best-case passives and fast and hot at the low supply. runs/crossings.md holds what each printed there (`make crossings` on 2026-12-22, commit 97cbdd4).
 
 ## Curves
 
