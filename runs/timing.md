@@ -15,4 +15,4 @@ Read on 2026-12-21 from the file times of the `signoff run signoff/albis.toml` r
 | ac | 8 s | earlier run |
 | baseline | 7 s a sample | 30 samples a corner (earlier run) |
 
-A whole `signoff run signoff/albis.toml` took 5 min 29 s in the run recorded in runs/corners.md, while `make linearity` ran beside it. `make linearity` took about 5 minutes, and `make quad-mismatch` 17.8 minutes with three runs side by side.
+`.ci/run` on a clean clone of commit 067046c with an empty HOME took 5 min 34 s on 8 cores. A whole `signoff run signoff/albis.toml` took 5 min 29 s in the run recorded in runs/corners.md, while `make linearity` ran beside it. `make linearity` took about 5 minutes, and `make quad-mismatch JOBS=8` about 7 minutes with eight runs side by side (17.8 minutes with three).
