@@ -1,24 +1,14 @@
 """The datasheet's curves: pulse response, frequency response and output noise."""
 
 import argparse
-import os
 from pathlib import Path
 
 import numpy as np
 
 from albis import noise, raw
+from albis.plot import pyplot
 from albis.pulse import peak
 from albis.records import stamp
-
-
-def pyplot():
-    os.environ.setdefault("MPLCONFIGDIR", str(Path("build/matplotlib").resolve()))
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    return plt
 
 
 def amplitude_of(folder):

@@ -2,7 +2,6 @@
 
 import argparse
 import io
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,8 +12,9 @@ from scipy.signal import find_peaks
 
 from albis import ngspice, raw, records
 from albis.inl import FULL_SCALE, inl, pulse_train, worst
-from albis.model import OSDI, PARAMETERS, ROOT, read_parameters
-from albis.pulse import crrc4, peak
+from albis.model import OSDI, PARAMETERS, model_deck, read_parameters
+from albis.plot import pyplot
+from albis.pulse import crrc4, peak, vertex
 
 PEAKING = 250e-9
 SPACING = 2.5e-6
@@ -41,28 +41,6 @@ PROMINENCE = 0.1
 MARKERS = ["o", "s", "^", "D"]
 UNITS = {"gain": ("V/V", 1), "rin": ("kOhm", 1e-3), "f0": ("MHz", 1e-6), "q": ("", 1),
          "slew_rate": ("V/us", 1e-6), "c3": ("1/V^2", 1), "density": ("nV/rtHz", 1e9)}
-
-
-def deck(name, values, source, analysis):
-    """A deck of the model on the converter's fixture, driven by `source` at node fe."""
-    settings = " ".join(f"{key}={values[key]:.9g}" for key in PARAMETERS)
-    return f"""* ALBIS model, {name}
-.include {ROOT}/model/albis_model.spice
-.include {ROOT}/benches/fixture.spice
-.param vdd=3.3
-.option method=gear reltol=1e-4
-
-vsupply vdd 0 {{vdd}}
-{source}
-xdut in inref vblp vbln 0 outp outn vdd 0 albis_model {settings}
-
-.control
-save v(outp) v(outn) v(fe)
-{analysis}
-write {name}.raw v(fe) v(outp) v(outn)
-.endc
-.end
-"""
 
 
 def train_source(amplitudes, start):
@@ -115,20 +93,6 @@ def pileup_source(time, values):
     return f"vbase base 0 {{vfe}}\nvtrain fe base pwl(\n{lines}\n+ )"
 
 
-def crest(time, wave, index):
-    """Value and time of the parabola's vertex through the samples around a local maximum."""
-    if not 0 < index < len(wave) - 1:
-        return wave[index], time[index]
-    around = slice(index - 1, index + 2)
-    a, b, c = np.polyfit(time[around] - time[index], wave[around], 2)
-    if a >= 0:
-        return wave[index], time[index]
-    offset = -b / (2 * a)
-    if abs(offset) > max(time[index + 1] - time[index], time[index] - time[index - 1]):
-        return wave[index], time[index]
-    return c - b * b / (4 * a), time[index] + offset
-
-
 def train_figures(time, wave, starts, lone_start=LONE_START, quiet=QUIET):
     """Peak shift and loss of a pulse train that follows a lone pulse.
 
@@ -157,7 +121,7 @@ def train_figures(time, wave, starts, lone_start=LONE_START, quiet=QUIET):
 
     # Find the maxima that stand out
     indices, _ = find_peaks(wave - level, prominence=PROMINENCE * height)
-    crests = np.array([crest(time, wave, index) for index in indices]).reshape(-1, 2)
+    crests = np.array([vertex(time, wave, index) for index in indices]).reshape(-1, 2)
     heights, moments = crests[:, 0] - level, crests[:, 1]
 
     # Assign each maximum to the nearest expected peak
@@ -238,14 +202,14 @@ def corner(folder, count=COUNT, seed=SEED):
     trains = {rate: poisson_starts(rate, count, seed) for rate in RATES}
 
     # Write and run the model decks
-    jobs = [("sweep", deck("sweep", values, train_source(SWEEP, SWEEP_START),
+    jobs = [("sweep", model_deck("sweep", values, train_source(SWEEP, SWEEP_START),
                            f"tran 2n {SWEEP_START + SWEEP.size * SPACING:.6g}")),
-            ("eight", deck("eight", values, train_source(EIGHT, EIGHT_START), f"tran 2n {EIGHT_STOP:g}"))]
+            ("eight", model_deck("eight", values, train_source(EIGHT, EIGHT_START), f"tran 2n {EIGHT_STOP:g}"))]
     sources = {}
     for rate, starts in trains.items():
         name = f"pileup_{rate / 1e6:g}mhz".replace(".", "p")
         sources[rate] = (name, *pileup_record(starts))
-        jobs.append((name, deck(name, values, pileup_source(*sources[rate][1:]),
+        jobs.append((name, model_deck(name, values, pileup_source(*sources[rate][1:]),
                                 f"tran 2n {starts[-1] + 3e-6:.9g} 0 10n")))
     raws = simulate(jobs, folder / "runs")
 
@@ -354,16 +318,6 @@ def save(figure, out):
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(32, method=Image.Quantize.FASTOCTREE).save(out, optimize=True)
     print(f"linearity: wrote {out}", flush=True)
-
-
-def pyplot():
-    os.environ.setdefault("MPLCONFIGDIR", str(Path("build/matplotlib").resolve()))
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    return plt
 
 
 def plot_inl(results, out):

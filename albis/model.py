@@ -77,19 +77,22 @@ write fit_tran.raw v(fe) v(outp) v(outn)
     return small, large
 
 
-def model_deck(name, values, stop=STOP, analysis="tran"):
-    """A deck of the model alone on the same fixture and stimulus."""
+def model_deck(name, values, source, analysis, noise=False):
+    """A deck of the model on the converter's fixture, driven by the `source` line at node fe.
+
+    A transient writes the source and both outputs to NAME.raw, and a noise
+    analysis (noise set) its output spectrum.
+    """
     settings = " ".join(f"{key}={values[key]:.9g}" for key in PARAMETERS)
-    if analysis == "tran":
-        source = f"bfe fe 0 v = {stimulus()}"
-        control = f"save v(outp) v(outn) v(fe)\ntran 1n {stop}\nwrite {name}.raw v(fe) v(outp) v(outn)"
+    if noise:
+        control = f"{analysis}\nsetplot noise1\nwrite {name}.raw onoise_spectrum"
     else:
-        source = "vfesrc fe 0 dc {vfe} ac 1"
-        control = f"noise v(outp, outn) vfesrc dec 50 1k 100meg\nsetplot noise1\nwrite {name}.raw onoise_spectrum"
+        control = f"save v(outp) v(outn) v(fe)\n{analysis}\nwrite {name}.raw v(fe) v(outp) v(outn)"
     return f"""* ALBIS model, {name}
 .include {ROOT}/model/albis_model.spice
 .include {ROOT}/benches/fixture.spice
 .param vdd=3.3
+.option method=gear reltol=1e-4
 
 vsupply vdd 0 {{vdd}}
 {source}
@@ -194,7 +197,7 @@ def density_at(path, low=1e5, high=1e6):
 
 
 def run_model(name, values, stop=STOP):
-    ngspice.run(name, model_deck(name, values, stop), osdi=[OSDI])
+    ngspice.run(name, model_deck(name, values, f"bfe fe 0 v = {stimulus()}", f"tran 1n {stop}"), osdi=[OSDI])
     return differential(ngspice.folder() / f"{name}.raw")
 
 
@@ -288,7 +291,9 @@ def main():
     print("model: fitting", file=sys.stderr)
     values, peaks, vn, gain_source, slope = fit(folder)
     error, model_peaks, errors = compare(values, peaks)
-    ngspice.run("model_noise", model_deck("model_noise", values, analysis="noise"), osdi=[OSDI])
+    noise_deck = model_deck("model_noise", values, "vfesrc fe 0 dc {vfe} ac 1",
+                            "noise v(outp, outn) vfesrc dec 50 1k 100meg", noise=True)
+    ngspice.run("model_noise", noise_deck, osdi=[OSDI])
     model_density, model_vn = density_at(folder / "model_noise.raw")
     write_parameters(values, folder / "model_parameters.txt")
 

@@ -9,14 +9,20 @@ import numpy as np
 from albis import raw
 
 
-def pulse(path, out, title):
-    """Input and both outputs of a pulse run."""
+def pyplot():
+    """matplotlib's pyplot on the Agg backend, with its cache in build/."""
     os.environ.setdefault("MPLCONFIGDIR", str(Path("build/matplotlib").resolve()))
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    return plt
+
+
+def pulse(path, out, title):
+    """Input and both outputs of a pulse run."""
+    plt = pyplot()
     traces = raw.read(path, ["time", "v(fe)", "v(outp)", "v(outn)"])
     time = np.real(traces["time"]) * 1e6
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)

@@ -26,15 +26,29 @@ def peak(time, wave, start, stop, baseline, sign=1):
     if quiet.sum() < 2 or inside.size < 3:
         raise ValueError("too few samples in the baseline or pulse window")
     level = np.mean(wave[quiet])
-    signed = sign * (wave[inside] - level)
-    top = int(np.argmax(signed))
+    signed = sign * (wave - level)
+    top = int(np.argmax(signed[inside]))
 
     # Refine with a parabola through the three samples around the top
     if 0 < top < inside.size - 1:
-        index = inside[top - 1:top + 2]
-        a, b, c = np.polyfit(time[index] - time[index[1]], signed[top - 1:top + 2], 2)
-        if a < 0:
-            offset = -b / (2 * a)
-            if abs(offset) <= max(abs(time[index[2]] - time[index[1]]), abs(time[index[0]] - time[index[1]])):
-                return sign * (c - b * b / (4 * a)), time[index[1]] + offset
-    return sign * signed[top], time[inside[top]]
+        height, moment = vertex(time, signed, inside[top])
+        return sign * height, moment
+    return sign * signed[inside[top]], time[inside[top]]
+
+
+def vertex(time, wave, index):
+    """Value and time of the parabola's top through the samples around a local maximum.
+
+    Where the three samples bend the wrong way, or the top would fall beyond a
+    neighbouring sample, the sample itself is returned.
+    """
+    if not 0 < index < len(wave) - 1:
+        return wave[index], time[index]
+    around = slice(index - 1, index + 2)
+    a, b, c = np.polyfit(time[around] - time[index], wave[around], 2)
+    if a >= 0:
+        return wave[index], time[index]
+    offset = -b / (2 * a)
+    if abs(offset) > max(time[index + 1] - time[index], time[index] - time[index - 1]):
+        return wave[index], time[index]
+    return c - b * b / (4 * a), time[index] + offset

@@ -2,7 +2,6 @@
 
 import argparse
 import datetime
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from albis.inl import worst
+from albis.plot import pyplot
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
@@ -136,12 +136,7 @@ def mismatch(folder, out, plot):
 
 
 def draw_histograms(histograms, out):
-    os.environ.setdefault("MPLCONFIGDIR", str(Path("build/matplotlib").resolve()))
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     corners = sorted({corner for corner, _ in histograms})
     figure, axes = plt.subplots(1, 2, figsize=(7, 2.6), sharey=True)
     for axis, output in zip(axes, ("OUTP", "OUTN")):
