@@ -24,7 +24,7 @@ The datasheet, doc/datasheet.md, gives the pins and their requirements, the spec
 
 <!-- results table: written by make datasheet (albis/datasheet.py) -->
 
-From `signoff run signoff/albis.toml`, 2026-12-21, commit 15a8ea0 with uncommitted changes (runs/corners.md). The full table, with the quad's rows, is in doc/datasheet.md.
+From `signoff run signoff/albis.toml`, 2026-12-22, commit 8ab407d (runs/corners.md). The full table, with the quad's rows, is in doc/datasheet.md.
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ From `signoff run signoff/albis.toml`, 2026-12-21, commit 15a8ea0 with uncommitt
 | OUTN baseline against VBLN, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_n | at least -30, at most 30 mV | -13.114 mV | ff_hot, 3sigma of 30 samples | transistors, extracted albis_fda | met |
 | Supply power, quiescent | power | at most 16 mW | 8.2598 mW | tt | transistors, extracted albis_fda | met |
 | Time until both outputs stay within 30 mV of their set baselines: after a 10 us supply ramp, from outputs started at VDD, and after a pulse of twice full scale | startup | at most 20 us | 13.453 us | ss_hot | transistors, extracted albis_fda | met |
-| Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.20165 % | ff_hot | model against the extracted transistors | met |
+| Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.20154 % | ff_hot | model against the extracted transistors | met |
 | Time from the release of outputs held at VDD for 0.5 us until both outputs stay within 30 mV of their set baselines | release | at most 1.5 us | 0.21268 us | ff_hot | transistors, extracted albis_fda | met |
 
 <!-- end of results table -->

@@ -41,7 +41,7 @@ INREF, VBLP and VBLN are reference inputs that carry signal current, like the re
 
 ## Specification
 
-Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from `signoff run signoff/albis.toml`, 2026-12-21, commit 15a8ea0 with uncommitted changes (runs/corners.md), which ended OPEN. The amplifier core albis_fda is simulated from its extracted layout (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads. The model row compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean plus 3 sigma of 30 fixed-seed mismatch samples.
+Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from `signoff run signoff/albis.toml`, 2026-12-22, commit 8ab407d (runs/corners.md), which ended OPEN. The amplifier core albis_fda is simulated from its extracted layout (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads. The model row compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean plus 3 sigma of 30 fixed-seed mismatch samples.
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot 
 | OUTN baseline against VBLN, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_n | at least -30, at most 30 mV | -13.114 mV | ff_hot, 3sigma of 30 samples | transistors, extracted albis_fda | met |
 | Supply power, quiescent | power | at most 16 mW | 8.2598 mW | tt | transistors, extracted albis_fda | met |
 | Time until both outputs stay within 30 mV of their set baselines: after a 10 us supply ramp, from outputs started at VDD, and after a pulse of twice full scale | startup | at most 20 us | 13.453 us | ss_hot | transistors, extracted albis_fda | met |
-| Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.20165 % | ff_hot | model against the extracted transistors | met |
+| Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.20154 % | ff_hot | model against the extracted transistors | met |
 | Time from the release of outputs held at VDD for 0.5 us until both outputs stay within 30 mV of their set baselines | release | at most 1.5 us | 0.21268 us | ff_hot | transistors, extracted albis_fda | met |
 
 Stretch rows are printed and gate nothing. Each block's testbench and the converter's were also run at eight crossings of process, supply, temperature and passives, such as slow and cold with best-case passives and fast and hot at the low supply. runs/crossings.md holds what each printed there (`make crossings` on 2026-12-22, commit 97cbdd4).
@@ -192,7 +192,7 @@ model/albis.va holds the differential gain, a pole pair, a slew limit on its fir
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.9959 | 23.24 | 0.677 | 50.8 | -7.63e-05 | 49.5 | 152.7 / 157.2 | 0.174 |
 | ss_cold | 2.0213 | 21.73 | 0.650 | 48.4 | -6.99e-05 | 44.2 | 135.6 / 139.8 | 0.155 |
-| ss_hot | 2.0269 | 18.88 | 0.632 | 45.8 | -1.23e-04 | 57.9 | 175.8 / 179.5 | 0.154 |
+| ss_hot | 2.0269 | 18.88 | 0.632 | 45.7 | -1.23e-04 | 57.9 | 175.8 / 179.5 | 0.154 |
 | ff_hot | 1.9660 | 25.24 | 0.730 | 53.4 | -8.02e-05 | 53.2 | 165.1 / 170.1 | 0.202 |
 
 ## Four channels

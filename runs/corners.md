@@ -1,6 +1,6 @@
 # Corners
 
-Made by `make corners` on 2026-12-21, commit 15a8ea0 with uncommitted changes: `signoff run signoff/albis.toml` took 5 min 29 s and ended with `SIGNOFF OPEN albis (not signed off): 2 passed; open: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The table is the one that signoff wrote. albis_fda is simulated from its extracted layout in every row and the other blocks from their schematics, which is why signoff's status reads 'on the schematic'.
+Made by `make corners` on 2026-12-22, commit 8ab407d: `signoff run signoff/albis.toml` took 5 min 07 s and ended with `SIGNOFF OPEN albis (not signed off): 2 passed; open: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The table is the one that signoff wrote. albis_fda is simulated from its extracted layout in every row and the other blocks from their schematics, which is why signoff's status reads 'on the schematic'.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -20,7 +20,7 @@ Made by `make corners` on 2026-12-21, commit 15a8ea0 with uncommitted changes: `
 | OUTN baseline against VBLN, untrimmed, mean and 3 sigma of 30 mismatch samples | at least -30, at most 30 | -13.114 | mV | ff_hot, 3sigma of 30 samples | -13.114 | 10.119 | met on the schematic |
 | Supply power, quiescent | at most 16 | 8.2598 | mW | tt | 8.2598 | 8.2598 | met on the schematic |
 | Time until both outputs stay within 30 mV of their set baselines: after a 10 us supply ramp, from outputs started at VDD, and after a pulse of twice full scale | at most 20 | 13.453 | us | ss_hot | 0.79463 | 13.453 | met on the schematic |
-| Verilog-A model against the transistors, peak amplitude | at most 1 | 0.20165 | % | ff_hot | 0.15427 | 0.20165 | met on the schematic |
+| Verilog-A model against the transistors, peak amplitude | at most 1 | 0.20154 | % | ff_hot | 0.15411 | 0.20154 | met on the schematic |
 | Time from the release of outputs held at VDD for 0.5 us until both outputs stay within 30 mV of their set baselines | at most 1.5 | 0.21268 | us | ff_hot | 0.13446 | 0.21268 | met on the schematic |
 | Four channels: differential step of channel 1 for a 0.7 V, 250 ns peaking pulse, 1.4 V within 3% | at least 1.358, at most 1.442 | 1.3782 | V | ff_hot | 1.3782 | 1.4185 | met on the schematic |
 | Four channels: largest excursion of quiet channel 4's OUTP - OUTN while channel 1 takes a full-scale pulse, of 1.4 V | at most 0.1 | 0.0049571 | % | ff_hot | 0.0041786 | 0.0049571 | met on the schematic |
