@@ -7,7 +7,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT := build/layout/albis_fda.gds
+DRAWN := albis_fda albis_ni
+GDS := $(DRAWN:%=build/layout/%.gds)
+OWN := $(DRAWN:%=build/extracted/%.kit.spice)
+LAYOUT_SOURCES_albis_fda := layout/albis_fda.tcl $(wildcard layout/fda_*.tcl)
+LAYOUT_SOURCES_albis_ni := layout/albis_ni.tcl $(wildcard layout/ni_*.tcl)
 MODEL := build/model/albis.osdi
 CELLS := albis_bias_ref albis_bias_out albis_fda albis_fda_rnet albis_ni albis_ni_rnet
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -19,7 +23,7 @@ CROSSING_BENCHES := block_bias block_fda block_ni pulse ac loop_fda loop_ni star
 AMP ?= 0.35
 CORNER ?= tt
 
-.PHONY: venv netlist symbols gmid blocks layout model linearity extract typ pulse curves datasheet hold corners mismatch quad-mismatch crosstalk crossings test clean
+.PHONY: venv netlist symbols gmid blocks layout extracted margins model linearity extract typ pulse curves datasheet hold corners mismatch quad-mismatch crosstalk crossings test clean
 
 venv: $(VENV)/bin/python
 
@@ -49,11 +53,11 @@ symbols:
 	done
 	rm -rf xschem/simulations
 
-gmid: venv netlist layout
+gmid: venv netlist layout extracted
 	signoff sim $(BLOCKS) gmid --corner tt
 
 # The block testbenches at one corner
-blocks: venv netlist layout
+blocks: venv netlist layout extracted
 	for bench in block_bias block_fda block_ni; do \
 	  signoff sim $(BLOCKS) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -63,13 +67,13 @@ $(MODEL): model/albis.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-model: venv netlist layout $(MODEL)
+model: venv netlist layout extracted $(MODEL)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The model's linearity sweep and pile-up at tt and ss_cold, beside the
 # transistors' INL. A missed INL row exits 1, so read the figures; any other
 # failure of signoff stops. Missing files are recorded by albis.linearity.
-linearity: venv netlist layout $(MODEL)
+linearity: venv netlist layout extracted $(MODEL)
 	start=$$(date +%s); \
 	for corner in tt ss_cold; do \
 	  signoff sim $(CONFIG) model --corner $$corner || exit 1; \
@@ -84,36 +88,57 @@ linearity: venv netlist layout $(MODEL)
 
 # The pulse rows expect 0.35 V, so other amplitudes exit 1 on a missed limit: read the figures.
 # Any other exit status is a failure.
-pulse: venv netlist layout
+pulse: venv netlist layout extracted
 	signoff sim $(CONFIG) pulse --corner $(CORNER) --at amp=$(AMP); status=$$?; [ $$status -le 1 ]
 
-# The amplifier core, drawn by the Magic script in build/layout
-layout: $(LAYOUT) doc/albis_fda_layout.png
+# The drawn cells, each by its Magic script in build/layout
+layout: $(GDS) $(DRAWN:%=doc/%_layout.png)
 
-$(LAYOUT): $(wildcard layout/*.tcl) layout/rppd_extblock.py | venv
+.SECONDEXPANSION:
+build/layout/%.gds: $$(LAYOUT_SOURCES_$$*) layout/common.tcl layout/rppd_extblock.py | venv
 	@mkdir -p build/layout
 	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/albis_fda.tcl \
-	  < /dev/null > magic.log 2>&1; status=$$?; \
-	  [ $$status -eq 0 ] && [ -s albis_fda.gds ] || { tail -n 20 magic.log; echo "layout: magic exited with $$status"; rm -f albis_fda.gds; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	  < /dev/null > $*.magic.log 2>&1; status=$$?; \
+	  [ $$status -eq 0 ] && [ -s $*.gds ] || { tail -n 20 $*.magic.log; echo "layout: magic exited with $$status on $*"; rm -f $*.gds; exit 1; }
 	$(PYTHON) layout/rppd_extblock.py $@
 
-doc/albis_fda_layout.png: $(LAYOUT)
+doc/%_layout.png: build/layout/%.gds
 	$(PYTHON) layout/png.py $< $@ 640
 
-# DRC and LVS of the drawn core, then its extracted netlist for the chain
-extract: layout netlist
-	signoff run signoff/albis_fda.toml --only drc,lvs
-	signoff extract signoff/albis_fda.toml albis_fda
+# The project's extraction of a drawn cell: signoff's netlist (LVS matched) with
+# the kit's gate capacitance, since signoff's sets pre_layout=0 and Magic returns
+# no gate-to-contact coupling. Each device's fingers are merged into one instance
+# with ng, as the schematic has it. The configurations name the file as the
+# cell's extracted netlist, so their variables are emptied while signoff extracts.
+build/extracted/%.kit.spice: build/layout/%.gds build/netlist/%.spice layout/own_extraction.py | venv
+	signoff extract $(CONFIG) $* -D fda_own= -D ni_own=
+	$(PYTHON) layout/own_extraction.py build/extracted/$*.spice $@
 
-typ: venv netlist layout
+extracted: $(OWN)
+
+# DRC and LVS of every drawn cell, and the project's extractions
+extract: $(OWN)
+	status=0; for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml --only drc,lvs || status=1; \
+	done; exit $$status
+
+# Phase margins on the schematics, on signoff's extraction of the drawn cells
+# (pre_layout=0 on every finger) and on the project's
+margins: venv netlist layout extracted
+	signoff sim $(CONFIG) loop_fda loop_ni --schematic --out build/margins/schematic
+	signoff sim $(CONFIG) loop_fda loop_ni -D fda_own= -D ni_own= --out build/margins/signoff
+	signoff sim $(CONFIG) loop_fda loop_ni --out build/margins/own
+	$(PYTHON) -m albis.records margins build/margins runs/margins.md
+
+typ: venv netlist layout extracted
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) -m albis.plot $(RUNS)/pulse/tt/pulse.raw doc/typ_pulse.png \
-	  --title "ALBIS, 0.35 V pulse, tt, extracted albis_fda (make typ)"
+	  --title "ALBIS, 0.35 V pulse, tt, extracted albis_fda and albis_ni (make typ)"
 
 # The datasheet's curves at tt. Pulses other than 0.35 V miss the function rows
 # and exit 1, and so may the noise bench on its stretch row: read the figures.
-curves: venv netlist layout
+curves: venv netlist layout extracted
 	signoff sim $(CONFIG) pulse --corner tt --at amp=0.175,0.35,0.7; [ $$? -le 1 ]
 	signoff sim $(CONFIG) ac --corner tt; [ $$? -le 1 ]
 	signoff sim $(CONFIG) noise --corner tt; [ $$? -le 1 ]
@@ -127,7 +152,7 @@ datasheet: venv
 	$(PYTHON) -m albis.datasheet
 
 # Every row at every corner, recorded with the run's time and verdict
-corners: venv netlist layout
+corners: venv netlist layout extracted $(MODEL)
 	@mkdir -p build/corners
 	start=$$(date +%s); signoff run $(CONFIG) | tee build/corners/run.log; status=$${PIPESTATUS[0]}; \
 	  seconds=$$(( $$(date +%s) - start )); verdict=$$(tail -n 1 build/corners/run.log); \
@@ -137,7 +162,7 @@ corners: venv netlist layout
 
 # Baselines over 200 mismatch samples at tt and ss_cold. The rows expect 30
 # samples, so a missed row exits 1 and is recorded; any other failure stops.
-mismatch: venv netlist layout
+mismatch: venv netlist layout extracted
 	@mkdir -p build/mismatch
 	for corner in tt ss_cold; do \
 	  signoff sim $(CONFIG) baseline --corner $$corner --samples 200 | tee build/mismatch/$$corner.log; \
@@ -149,7 +174,7 @@ mismatch: venv netlist layout
 # The four-channel baseline over 30 mismatch samples at tt and ss_cold, each
 # corner in its own output folder. The rows expect no mismatch, so a missed row
 # exits 1 and is recorded; any other failure stops. JOBS=N limits the runs side by side.
-quad-mismatch: venv netlist layout
+quad-mismatch: venv netlist layout extracted
 	@mkdir -p build/quad_mismatch
 	for corner in tt ss_cold; do \
 	  signoff sim $(CONFIG) quad_baseline --corner $$corner --samples 30 $(if $(JOBS),-j $(JOBS)) \
@@ -162,12 +187,12 @@ quad-mismatch: venv netlist layout
 # Crosstalk against the baseline pins' decoupling at tt. Without decoupling the
 # crosstalk rows are missed and signoff exits 1, so read the figures.
 CROSSTALK := signoff sim $(CONFIG) quad_pulse --corner tt --at cdec=0,100n,1u --out build/crosstalk
-crosstalk: venv netlist layout
+crosstalk: venv netlist layout extracted
 	$(CROSSTALK) $(if $(JOBS),-j $(JOBS)); status=$$?; [ $$status -le 1 ]
 	$(PYTHON) -m albis.records quad crosstalk build/crosstalk/spec/quad_pulse runs/crosstalk.md --command "$(CROSSTALK)"
 
 # Recovery after the outputs were held at VDD for 0.5 and 5 us, 30 samples
-hold: venv netlist layout
+hold: venv netlist layout extracted
 	@mkdir -p build/hold
 	for corner in ss_cold ff_hot; do \
 	  signoff sim $(BLOCKS) hold --corner $$corner --samples 30 --at thold=0.5u,5u \
@@ -179,7 +204,7 @@ hold: venv netlist layout
 # Each block's shortest testbench and the converter's at the crossings, one
 # folder a bench so that make -j runs the benches side by side. A missed row
 # exits 1 and is recorded; any other failure stops the target.
-crossings: venv netlist layout
+crossings: venv netlist layout extracted
 	$(MAKE) $(CROSSING_BENCHES:%=build/crossings/%.log)
 	$(PYTHON) -m albis.records crossings build/crossings runs/crossings.md
 
@@ -195,13 +220,21 @@ build/crossings/%.log: FORCE
 
 FORCE:
 
-# Both configurations run even when the first fails, and either failure fails the target
-test: venv netlist layout $(MODEL)
+# Every configuration runs even when another fails, and any failure fails the
+# target. The analog configurations run side by side with the converter's.
+ANALOG := albis_fda albis_ni
+test: venv netlist layout extracted $(MODEL)
 	$(PYTHON) -m pytest -v tests
-	status=0; \
-	  signoff run $(CONFIG) || status=1; \
-	  signoff run signoff/albis_fda.toml || status=1; \
-	  exit $$status
+	@mkdir -p build/test
+	for config in $(ANALOG); do \
+	  (signoff run signoff/$$config.toml > build/test/$$config.log 2>&1; echo $$? > build/test/$$config.exit) & \
+	done; \
+	signoff run $(CONFIG); status=$$?; wait; \
+	for config in $(ANALOG); do \
+	  cat build/test/$$config.log; \
+	  [ "$$(cat build/test/$$config.exit 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 import argparse
 import json
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -81,11 +82,11 @@ def signoff_table(folder, configuration):
 def source(name):
     if name == "model":
         return "model against the extracted transistors"
-    return "transistors, extracted albis_fda"
+    return "transistors, extracted albis_fda and albis_ni"
 
 
 def status(cells):
-    """The sign-off status, in the terms of this design: albis_fda is extracted in every row."""
+    """The sign-off status, in the terms of this design: albis_fda and albis_ni are extracted in every row."""
     text = cells[7].replace("on the schematic", "").replace("  ", " ").strip()
     return text or "not measured"
 
@@ -226,8 +227,9 @@ def write(args):
         "",
         f"Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot "
         f"(3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from {run}, which "
-        f"ended {report['verdict']}. The amplifier core albis_fda is simulated from its extracted layout (Magic, "
-        "capacitance only) and the other blocks from their schematics with estimated wire loads. The model row "
+        f"ended {report['verdict']}. The amplifier core albis_fda and both non-inverting stages albis_ni are simulated "
+        "from the project's extraction of their layouts (Magic's wiring capacitance with the kit's pre-layout gate "
+        "capacitance) and the other blocks from their schematics with estimated wire loads. The model row "
         "compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean "
         "plus 3 sigma of 30 fixed-seed mismatch samples.",
         "",
@@ -239,13 +241,14 @@ def write(args):
         "",
         "## Curves",
         "",
-        f"The curves come from {stamp('curves')} (runs/curves.md), at tt with the extracted albis_fda.",
+        f"The curves come from {stamp('curves')} (runs/curves.md), at tt with the extracted albis_fda and albis_ni.",
         "",
-        "![Pulse response at 0.175, 0.35 and 0.7 V, tt, extracted albis_fda (make curves)](pulse_response.png)",
+        "![Pulse response at 0.175, 0.35 and 0.7 V, tt, extracted albis_fda and albis_ni (make curves)](pulse_response.png)",
         "",
-        "![Frequency response from the front-end source, tt, extracted albis_fda (make curves)](frequency_response.png)",
+        "![Frequency response from the front-end source, tt, extracted albis_fda and albis_ni (make curves)]"
+        "(frequency_response.png)",
         "",
-        "![Output noise density, tt, extracted albis_fda (make curves)](noise_density.png)",
+        "![Output noise density, tt, extracted albis_fda and albis_ni (make curves)](noise_density.png)",
         "",
         *markdown(records["curves"][1][0]),
         "",
@@ -266,7 +269,7 @@ def write(args):
         "(runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records "
         f"({stamp('hold')}).",
         "",
-        "![Baseline errors over 200 mismatch samples, extracted albis_fda (make mismatch)](mismatch.png)",
+        "![Baseline errors over 200 mismatch samples, extracted albis_fda and albis_ni (make mismatch)](mismatch.png)",
         "",
         *markdown(records["mismatch"][1][0]),
         "",
@@ -306,12 +309,23 @@ def write(args):
         "",
         "## Layout",
         "",
+        "The amplifier core albis_fda and the non-inverting stage albis_ni are drawn. Every row simulates the "
+        "project's extraction of both (make extracted): signoff's extracted netlist with the kit's pre-layout gate "
+        "capacitance restored on every MOS, because Magic's capacitance-only extraction does not return the "
+        "gate-to-contact coupling that signoff's setting (pre_layout=0) leaves to it. The other blocks are schematics.",
+        "",
         "![albis_fda, drawn by layout/albis_fda.tcl (make layout)](albis_fda_layout.png)",
         "",
-        "The amplifier core albis_fda is drawn and extracted. The output stages with their Miller capacitors sit "
-        "left (OUTP) and right (OUTN) of a vertical axis, the input pair above the fold stage on that axis, and the "
-        "bias, CMFB and common-mode servo below. The input pair is common-centroid over two rows with dummies. The "
-        "other blocks are schematics.",
+        "In albis_fda the output stages with their Miller capacitors sit left (OUTP) and right (OUTN) of a vertical "
+        "axis, the input pair above the fold stage on that axis, and the bias, CMFB and common-mode servo below. The "
+        "input pair is common-centroid over two rows with dummies. Each Miller capacitor has its bottom plate on "
+        "its output.",
+        "",
+        "![albis_ni, drawn by layout/albis_ni.tcl (make layout)](albis_ni_layout.png)",
+        "",
+        "albis_ni is one column: the input pair in its own n-well on TAIL, the NMOS half, the PMOS half, the "
+        "nulling resistors and the two Miller capacitors, whose bottom plates sit on OUT. The input pair, fold "
+        "sinks, cascodes and mirror are common-centroid rows with dummies, each group in its own guard ring.",
         "",
         "## What is not met",
         "",
@@ -343,7 +357,7 @@ def readme(path, spec, run):
     print(f"datasheet: wrote the results table of {path}", flush=True)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md from the last sign-off run and runs/.")
     parser.add_argument("--signoff", default="build/signoff/albis", help="the sign-off run's folder")
     parser.add_argument("--config", default="signoff/albis.toml")
@@ -351,8 +365,16 @@ def main():
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--readme", default="README.md")
-    write(parser.parse_args())
+    args = parser.parse_args(argv)
+
+    # Stop before reading anything when there has been no sign-off run
+    report = Path(args.signoff) / "report.json"
+    if not report.is_file():
+        print(f"datasheet: {report} is missing, so run make corners first", file=sys.stderr)
+        return 1
+    write(args)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

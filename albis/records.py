@@ -1,4 +1,4 @@
-"""Records of runs made outside CI: corners, mismatch, hold recovery, crossings and the four channels."""
+"""Records of runs made outside CI: corners, margins, mismatch, hold recovery, crossings and the four channels."""
 
 import argparse
 import datetime
@@ -88,7 +88,7 @@ def hold(folder, out):
     """Baseline error 1 us after a hold at VDD, from build/hold/CORNER/CASE_sample_N."""
     lines = ["# Recovery after a hold at VDD", "",
              f"Made by `make hold` on {stamp()}, on the netlists that signoff/albis.toml simulates "
-             "(the extracted albis_fda where its layout is set, the schematics elsewhere). Both outputs and both "
+             "(the project's extraction of the drawn albis_fda and albis_ni, the schematics elsewhere). Both outputs and both "
              "FDA outputs were held at VDD from 1 us for the time given, then released over 100 ns. "
              "Each figure is the larger baseline error of OUTP and OUTN 1 us after the release, "
              "against the pins' set values, over 30 fixed-seed mismatch samples.", "",
@@ -113,7 +113,7 @@ def mismatch(folder, out, plot):
     """Baseline spread of 200 samples a corner, from build/mismatch/CORNER."""
     lines = ["# Baseline mismatch", "",
              f"Made by `make mismatch` on {stamp()}, from the baseline testbench on the netlists "
-             "that signoff/albis.toml simulates (the extracted albis_fda where its layout is set, "
+             "that signoff/albis.toml simulates (the project's extraction of the drawn albis_fda and albis_ni, "
              "the schematics elsewhere), 200 fixed-seed mismatch samples at each corner. Errors are "
              "each output's rest level against its pin's set value. The limit is 30 mV as mean "
              "plus or minus 3 sigma.", "",
@@ -181,7 +181,7 @@ def quad_mismatch(folder, out):
     lines = ["# Four-channel baseline mismatch", "",
              f"Made by `make quad-mismatch` on {stamp()}, with `signoff sim signoff/albis.toml "
              "quad_baseline --corner CORNER --samples 30` on the netlists that signoff/albis.toml "
-             "simulates (the extracted albis_fda where its layout is set, the schematics elsewhere). "
+             "simulates (the project's extraction of the drawn albis_fda and albis_ni, the schematics elsewhere). "
              "Each sample draws the mismatch of all four channels, with the front ends at 1.188, "
              "1.196, 1.204 and 1.212 V and the baseline pins through the board and bond-wire model. "
              "Errors are each output's rest level against its pin's set value. The rows quad_baseline_p "
@@ -267,17 +267,45 @@ def corners(table, verdict, seconds, out):
     lines = ["# Corners", "",
              f"Made by `make corners` on {stamp()}: `signoff run signoff/albis.toml` took "
              f"{minutes} min {rest:02d} s and ended with `{verdict}`. The table is the one that "
-             "signoff wrote. albis_fda is simulated from its extracted layout in every row and the "
-             "other blocks from their schematics, which is why signoff's status reads "
-             "'on the schematic'.", "", text, ""]
+             "signoff wrote. albis_fda and albis_ni are simulated from the project's extraction of "
+             "their layouts in every row and the other blocks from their schematics, which is why "
+             "signoff's status reads 'on the schematic'.", "", text, ""]
     Path(out).write_text("\n".join(lines))
+    print(f"records: wrote {out}", flush=True)
+
+
+MARGINS = (("pm_fda", "loop_fda", "pm_dm_deg"), ("pm_cm", "loop_fda", "pm_cm_deg"),
+           ("pm_nip", "loop_ni", "pm_p_deg"), ("pm_nin", "loop_ni", "pm_n_deg"))
+NETLISTS = (("schematic", "schematics"), ("signoff", "signoff's extraction"), ("own", "project's extraction"))
+
+
+def margins(folder, out):
+    """Phase margins on each netlist, from build/margins/NETLIST/spec/BENCH/CORNER/run.log."""
+    corners = ("tt", "ss_cold", "ss_hot", "ff_hot")
+    lines = ["# Phase margins and extraction", "",
+             f"Made by `make margins` on {stamp()}, with `signoff sim signoff/albis.toml loop_fda loop_ni` "
+             "on three netlists of albis_fda and albis_ni: their schematics (`--schematic`), signoff's "
+             "extraction, which sets pre_layout=0 on every finger (`-D fda_own= -D ni_own=`), and the "
+             "project's extraction, signoff's netlist with each device's fingers merged and pre_layout=1, "
+             "which every row simulates. The other blocks are schematics in all three. Margins in deg.", "",
+             "| Row | Netlist | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for row, bench, name in MARGINS:
+        for netlist, words in NETLISTS:
+            values = []
+            for corner in corners:
+                found = figures(Path(folder) / netlist / "spec" / bench / corner / "run.log").get(name)
+                if not found:
+                    raise ValueError(f"{netlist} {bench} at {corner} prints no {name}")
+                values.append(f"{found[-1]:.1f}")
+            lines.append(f"| {row} | {words} | " + " | ".join(values) + " |")
+    Path(out).write_text("\n".join(lines) + "\n")
     print(f"records: wrote {out}", flush=True)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Write a record of runs made outside CI.")
     commands = parser.add_subparsers(dest="record", required=True)
-    for record in ("hold", "mismatch", "crossings"):
+    for record in ("hold", "mismatch", "crossings", "margins"):
         command = commands.add_parser(record)
         command.add_argument("folder")
         command.add_argument("out")
@@ -302,6 +330,8 @@ def main():
         mismatch(args.folder, args.out, args.plot)
     elif args.record == "crossings":
         crossings(args.folder, args.out)
+    elif args.record == "margins":
+        margins(args.folder, args.out)
     elif args.record == "quad" and args.kind == "mismatch":
         quad_mismatch(args.folder, args.out)
     elif args.record == "quad":

@@ -1,5 +1,13 @@
 ALBIS loop gain of the non-inverting stages
 .include ../spice/albis.spice
+
+* Signoff drops these where its configuration lists the cell, so the same deck
+* serves as ni_alone in signoff/albis_ni.toml, where albis_ni alone is listed.
+.include ../build/netlist/albis_bias_ref.spice
+.include ../build/netlist/albis_bias_out.spice
+.include ../build/netlist/albis_fda.spice
+.include ../build/netlist/albis_fda_rnet.spice
+.include ../build/netlist/albis_ni_rnet.spice
 .include fixture.spice
 
 vsupply vdd 0 {vdd}
@@ -55,4 +63,12 @@ meas ac phase_n find loop_deg at=fc_n
 let pm_n_deg = 180 + phase_n
 let fc_n_mhz = fc_n / 1e6
 print pm_n_deg fc_n_mhz
+
+* smaller margin of the two stages
+if ac2.pm_p_deg < pm_n_deg
+  let pm_deg = ac2.pm_p_deg
+else
+  let pm_deg = pm_n_deg
+end
+print pm_deg
 .endc

@@ -7,8 +7,10 @@ hand from the kit's model files. The table gives the fix taken and the testbench
 run that covers it. The rows named in the last column are the specification's rows
 in ``signoff/albis.limits.toml`` unless the table says otherwise. Findings 9 and 10
 come from a later review of the first cut's common-mode servo, and findings 11 to 14
-from the review of the four-channel plan. The rows whose names begin with quad are
-the project's own and stand in ``signoff/albis.toml``.
+from the review of the four-channel plan. Findings 15 and 16 come from the review
+of the drawn amplifier core, and 17 and 19 from the review of the plan to draw
+every leaf. The rows whose names begin with quad are the project's own and stand
+in ``signoff/albis.toml``; row pm_ni is locked in ``signoff/albis_ni.limits.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -166,10 +168,67 @@ the project's own and stand in ``signoff/albis.toml``.
      - ``make quad-mismatch`` (``runs/quad_mismatch.md``, 30 samples at tt and
        ss_cold), and the run time that ``.ci/run`` prints.
 
+   * - 15
+     - signoff's extraction sets pre_layout=0 on every MOS, which takes the
+       gate-to-contact coupling out of the kit's models for a full extractor to
+       return, and Magic's capacitance-only extraction does not return it. An
+       input device's Cgg falls from 2.40 to 1.78 pF, and albis_fda read 65.3 deg
+       at ff_hot against 61.4 deg on its schematic, so the planted fault
+       lead_caps_out went uncaught.
+     - high
+     - Every drawn cell is simulated from the project's extraction (``make
+       extracted``, ``layout/own_extraction.py``): signoff's netlist with
+       pre_layout=1, named as the cell's ``extracted``. A pending row whose
+       reason starts with 'tool:' records it.
+     - Every row of ``signoff/albis.toml``, fda_alone and ni_alone on the
+       project's extraction; ``runs/margins.md`` gives each margin on the
+       schematics, signoff's extraction and the project's (pm_fda at ff_hot 61.5,
+       65.4 and 58.0 deg). lead_caps_out is caught by pm_fda at every corner
+       (43.7 to 49.2 deg).
+   * - 16
+     - Each Miller capacitor of albis_fda had its Metal5 bottom plate on the node
+       between it and RZ, which reaches the class-AB gates with about 20 fF to the
+       substrate.
+     - low
+     - The bottom plates sit on OUTP and OUTN, joined across the gap between each
+       side's two capacitors, and each top plate comes down a TopMetal1 tab to
+       its nulling resistor. albis_ni is drawn the same way, with its bottom
+       plates on OUT. MB1's note now gives its two 12.5 um fingers, and the IB
+       row's devices carry their drawn finger counts. MS1 and MS2 stay 0.2 finger
+       (0.88 um of a 44 um row) off a shared centroid, since two five-finger
+       devices can't share one in a row.
+     - The project's extraction of albis_fda: ZP1, ZP2, ZN1 and ZN2 carry 5.2 to
+       5.7 fF to VSS, against 18.8 fF before. Rows pm_fda and pm_cm at every
+       corner.
+   * - 17
+     - A planted circuit fault that patches a drawn leaf's schematic no longer
+       reaches the simulation, which runs the leaf's extraction.
+     - high
+     - ni_nulling_bypassed is drawn into albis_ni: one patch moves both
+       capacitors' TopMetal1 tabs onto the lower resistor heads (GP and GN) in
+       ``layout/albis_ni.tcl`` and makes the same change in the schematic, and
+       its build (``make build/extracted/albis_ni.kit.spice``) redraws and
+       re-extracts the cell. DRC and LVS pass under the patch. lead_caps_out
+       and input_resistor_length patch albis_fda_rnet, which is still a
+       schematic.
+     - signoff's faults check: pm_nip 45.2 to 49.2 deg with the fault at the
+       four corners, against 60.6 deg or more without it.
+   * - 19
+     - signoff's extraction makes every finger an instance (497 in albis_fda, 236
+       in each albis_ni), so drawing more leaves drives CI past 30 minutes. A
+       first run with albis_ni drawn timed out in the start-up, loop and
+       four-channel testbenches.
+     - medium
+     - The project's extraction merges each device's fingers into one instance
+       with ng, as LVS counts them and as the schematic gives them (68 devices in
+       albis_fda, 37 in albis_ni). The analog configurations run side by side
+       with the converter's in ``make test``.
+     - ``.ci/run`` prints its run time, recorded in ``runs/timing.md``.
+
 Changes since the review
 ------------------------
 
-The design departs from the reviewed plan in four places, each for a reason
+The design departs from the reviewed plan in five places, each for a reason
 found in simulation:
 
 * The FDA input pair is 0.7 um long, not 0.5 um, at the same W/L. At 0.5 um the
@@ -182,9 +241,17 @@ found in simulation:
   9, 10 and 12), and the faults it found are mended as the table says.
 * The capacitors across the FDA feedback resistors are 0.75 pF, about 40% of
   the summing node's 2 pF, below the planned half to all. The differential loop
-  keeps 61 deg or more at every corner with it, and the bandwidth stays higher.
+  keeps 58 deg or more at every corner with it on the extracted core, and the
+  bandwidth stays higher.
 * The behavioural model's two poles are a pair with a natural frequency and a
   quality factor, fitted to the magnitude of the chain's response, rather than
   two real poles. The chain is flat to 0.03% at 1 MHz and carries about 16 ns of
   excess phase, so two real poles fitted to the complex response put the
   model's pulses 3.7% high, against 0.15 to 0.20% with the pair.
+* The project's extraction merges each device's fingers into one instance
+  with ng, rather than keeping signoff's finger-by-finger netlist with
+  pre_layout=1. The kit's models scale some terms by ng (the NMOS fringe term is
+  cfrw/ng), so the merged netlist gives each device the gate capacitance that
+  the kit gives the schematic's device. It also runs six to eight times faster.
+  At tt the merged netlist reads pm_fda 62.4 deg and pm_nin 63.9 deg, against
+  61.9 and 63.6 deg finger by finger.

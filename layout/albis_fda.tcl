@@ -31,117 +31,19 @@ namespace eval albis_fda {
     # Risers into fda_out_p, x from the pin (fda_out_n mirrors them)
     # VBP steps aside from VBPC, which shares its x, and VABN from the edge of the servo capacitor.
     variable riser_offset {VBPC 0 VBP 3.0 VABP 0 VABN -5.64}
-
-    # Ports in schematic order
-    variable ports {INP INN OUTP OUTN VCMS VCMREF IB VDD VSS}
-
-    variable origins {}
-    variable pins {}
 }
 
-interp alias {} albis_fda::fmt {} layout::um
+set layout::ports {INP INN OUTP OUTN VCMS VCMREF IB VDD VSS}
 
+foreach name {via wire route pins_of pin highest port_pad} {
+    interp alias {} albis_fda::$name {} layout::$name
+}
 interp alias {} albis_fda::rect {} layout::paint_box
-
 interp alias {} albis_fda::via_box {} layout::later
-
-proc albis_fda::via {layers x y {size 0.8}} {
-    set half [expr {$size / 2.0}]
-    foreach layer $layers {
-        via_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-proc albis_fda::wire {layer width args} {
-    set half [expr {$width / 2.0}]
-    foreach from [lrange $args 0 end-1] to [lrange $args 1 end] {
-        lassign $from x1 y1
-        lassign $to x2 y2
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-    }
-}
-
-# Drop from a wire end onto a Metal3 pin, or onto the layer given as a third coordinate
-proc albis_fda::land {point layer} {
-    lassign $point x y target
-    if {$target eq ""} {
-        set target m3
-    }
-    if {$layer eq "m5" && $target eq "m3"} {
-        via {via3 via4} $x $y
-    } elseif {$layer eq "m5" && $target eq "m4"} {
-        via via4 $x $y
-    } elseif {$layer eq "m4" && $target eq "m3"} {
-        via via3 $x $y
-    }
-}
-
-# Route through points, each segment on the layer named before its end point
-proc albis_fda::route {start args} {
-    set points [list $start]
-    set layers {}
-    foreach {layer point} $args {
-        lappend layers $layer
-        lappend points $point
-    }
-    land $start [lindex $layers 0]
-    foreach layer $layers from [lrange $points 0 end-1] to [lrange $points 1 end] {
-        wire $layer 1.0 [lrange $from 0 1] [lrange $to 0 1]
-    }
-    foreach before [lrange $layers 0 end-1] after [lrange $layers 1 end] point [lrange $points 1 end-1] {
-        if {$before ne $after} {
-            via via4 {*}[lrange $point 0 1]
-        }
-    }
-    land [lindex $points end] [lindex $layers end]
-}
-
-# Pin centres in top-cell coordinates
-proc albis_fda::pins_of {inst net} {
-    variable origins
-    variable pins
-    lassign [dict get $origins $inst] x0 y0
-    set list {}
-    foreach point [dict get $pins $inst $net] {
-        lassign $point x y
-        lappend list [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
-    }
-    return $list
-}
-
-proc albis_fda::pin {inst net} {
-    return [lindex [pins_of $inst $net] 0]
-}
-
-proc albis_fda::highest {inst net} {
-    return [lindex [lsort -real -index 1 [pins_of $inst $net]] end]
-}
-
-proc albis_fda::place {inst cell x y} {
-    variable origins
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [fmt $x]um [fmt $y]um
-    identify $inst
-    select clear
-    dict set origins $inst [list $x $y]
-}
-
-proc albis_fda::port_pad {net point size} {
-    lassign $point x y
-    set half [expr {$size / 2.0}]
-    via via3 $x $y [expr {$size - 0.4}]
-    rect m4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    port_label $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+interp alias {} albis_fda::place {} layout::subcell
 
 proc albis_fda::port_label {net x1 y1 x2 y2} {
-    variable ports
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    label $net c metal4
-    select area label
-    port make [expr {[lsearch -exact $ports $net] + 1}]
-    select clear
+    layout::label_port $net metal4 $x1 $y1 $x2 $y2 $layout::ports
 }
 
 # Box across the axis
@@ -310,7 +212,7 @@ draw_fda_fold
 draw_fda_out P
 draw_fda_out N
 draw_fda_bias
-set albis_fda::pins [dict create \
+set layout::pins [dict create \
     input [fda_input_pins] fold [fda_fold_pins] out_p [fda_out_pins P] out_n [fda_out_pins N] \
     bias [fda_bias_pins]]
 

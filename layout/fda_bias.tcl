@@ -58,6 +58,8 @@ namespace eval fda_bias {
     }
 
     # Finger groups of the pairs: instance, first, last, net
+    # MS1 and MS2 have five fingers each, and an odd count can't be mirrored about one centre,
+    # so their centroids sit 0.2 finger (0.88 um) apart along the 44 um row.
     variable pair_groups {
         mm 0 0 A  mm 1 2 B  mm 3 4 A  mm 5 6 B  mm 7 8 A  mm 9 10 B  mm 11 11 A
         ms 0 0 A  ms 1 2 B  ms 3 4 A  ms 5 6 B  ms 7 8 A  ms 9 9 B
@@ -150,59 +152,36 @@ proc fda_bias::device {name} {
 
 proc fda_bias::pitch {name} {
     lassign [device $name] type x y w l
-    return [expr {$l + 0.38}]
+    return [layout::pitch $l]
 }
 
 proc fda_bias::strip_x {name k} {
-    lassign [device $name] type x
-    return [expr {$x + 0.15 + $k * [pitch $name]}]
+    lassign [device $name] type x y w l
+    return [layout::strip $x $l $k]
 }
 
 proc fda_bias::pad_left {name k} {
-    lassign [device $name] type x
-    return [expr {$x + 0.36 + $k * [pitch $name]}]
+    lassign [device $name] type x y w l
+    return [lindex [layout::gate_pad $x $l $k] 0]
 }
 
 proc fda_bias::pad_right {name k} {
     lassign [device $name] type x y w l
-    return [expr {$x + 0.32 + $l + $k * [pitch $name]}]
+    return [lindex [layout::gate_pad $x $l $k] 1]
 }
 
 # Pad row of the gates and the strap band beyond it
 proc fda_bias::pad_band {name} {
     lassign [device $name] type x y w l nf side
-    if {$side eq "top"} {
-        return [list [expr {$y + $w + 0.14}] [expr {$y + $w + 0.30}] [expr {$y + $w + 0.66}]]
-    }
-    return [list [expr {$y - 0.14}] [expr {$y - 0.30}] [expr {$y - 0.66}]]
+    return [layout::gate_band $y $w $side]
 }
 
 proc fda_bias::place {name} {
     lassign [device $name] type x y w l nf side
-    set top [expr {$side eq "top"}]
-    if {$type eq "pmos"} {
-        set x0 [expr {$x - 0.62}]
-        set y0 [expr {$y - 0.62}]
-    } else {
-        set x0 $x
-        set y0 [expr {$y - ($top ? 0.18 : 0.37)}]
-    }
-    box values [fmt $x0]um [fmt $y0]um [fmt $x0]um [fmt $y0]um
-    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf m 1 \
-        topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0 doports 0 guard 0
+    layout::mos $name $type $x $y $w $l $nf $side
 }
 
-# Place a generated cell with its origin at (x, y)
-proc fda_bias::place_at {name generator x y orient args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$args
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $def $orient child 0 0 parent [fmt $x]um [fmt $y]um
-    identify $name
-    select clear
-}
+interp alias {} fda_bias::place_at {} layout::place
 
 # Via1, Metal2, Via2 and Metal3 centred on (x, y)
 proc fda_bias::stack {x y} {
@@ -212,28 +191,15 @@ proc fda_bias::stack {x y} {
     via via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-proc fda_bias::tap_band {x1 y1 x2 y2 diff contact} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
 proc fda_bias::ring {x1 y1 x2 y2 diff contact} {
     variable band
-    tap_band $x1 $y1 $x2 [expr {$y1 + $band}] $diff $contact
-    tap_band $x1 [expr {$y2 - $band}] $x2 $y2 $diff $contact
-    tap_band $x1 $y1 [expr {$x1 + $band}] $y2 $diff $contact
-    tap_band [expr {$x2 - $band}] $y1 $x2 $y2 $diff $contact
+    layout::ring $x1 $y1 $x2 $y2 $band $diff $contact
 }
 
 # Labelled Metal3 pad made a port
 proc fda_bias::pin {net x y} {
     variable ports
-    rect m3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    label $net c metal3
-    select area label
-    port make [expr {[lsearch -exact $ports $net] + 1}]
-    select clear
+    layout::pad $net $x $y $ports
 }
 
 proc fda_bias::pins_raw {} {
@@ -269,12 +235,7 @@ proc fda_bias_pins {} {
 proc draw_fda_bias {} {
     namespace eval fda_bias {
         # Start from an empty cell
-        load fda_bias -force
-        select top cell
-        box values -1000um -1000um 1000um 1000um
-        select area
-        delete
-        erase *
+        layout::clear fda_bias
 
         # Place the transistors
         foreach {inst type x y w l nf side} $devices {
@@ -303,7 +264,7 @@ proc draw_fda_bias {} {
         rect nwell $x1 $y1 $x2 $y2
         ring [expr {$x1 + 0.62}] [expr {$y1 + 0.62}] [expr {$x2 - 0.62}] [expr {$y2 - 0.62}] \
             hvnsd hvnsc
-        tap_band [expr {$x1 + 0.62}] [lindex $strip_y 0] [expr {$x2 - 0.62}] [lindex $strip_y 1] \
+        layout::tap_band [expr {$x1 + 0.62}] [lindex $strip_y 0] [expr {$x2 - 0.62}] [lindex $strip_y 1] \
             hvnsd hvnsc
 
         # Ring the NMOS rows and resistors with VSS

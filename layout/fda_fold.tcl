@@ -31,13 +31,10 @@ namespace eval fda_fold {
     variable port_order {VSS FOLDP FOLDN GNP GNN FD VBNC CMCTL CMDUM SV}
 }
 
-interp alias {} fda_fold::fmt {} layout::um
 
 interp alias {} fda_fold::rect {} layout::paint_box
 
-proc fda_fold::square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+interp alias {} fda_fold::square {} layout::square
 
 # Build a 21-contact sink row from its drain slots, sources on odd contacts
 proc fda_fold::slot_island {pitch width length slots gate_of} {
@@ -125,11 +122,7 @@ proc fda_fold::drops {} {
 }
 
 proc fda_fold::place {name x y width length fingers side} {
-    set top [expr {$side eq "top"}]
-    set bottom_reach [expr {$top ? 0.18 : 0.37}]
-    box values [fmt $x]um [fmt [expr {$y - $bottom_reach}]]um [fmt $x]um [fmt [expr {$y - $bottom_reach}]]um
-    magic::gencell sg13g2::sg13_hv_nmos $name w $width l $length nf $fingers m 1 \
-        topc $top botc [expr {1 - $top}] viasrc 0 viadrn 0 viagate 0 doports 0 guard 0
+    layout::mos $name nmos $x $y $width $length $fingers $side
 }
 
 # Stack Via1 and Via2 onto a Metal1 strap
@@ -294,10 +287,7 @@ proc draw_fda_fold {} {
     namespace upvar fda_fold xc xc width width height height taps taps \
         straps straps port_order port_order
 
-    load fda_fold
-    box values -10um -10um [fda_fold::fmt [expr {$width + 10}]]um [fda_fold::fmt [expr {$height + 10}]]um
-    select area
-    delete
+    layout::clear fda_fold
 
     # Draw the p-tap ring and the strips between rows
     set bands [list [list 0 0 $width 1.0] [list 0 [expr {$height - 1.0}] $width $height] \
@@ -337,11 +327,7 @@ proc draw_fda_fold {} {
     foreach net $port_order {
         foreach point [dict get $pins $net] {
             lassign $point x y
-            fda_fold::square m3 $x $y 0.6
-            label $net c metal3
-            select area label
-            port make
-            select clear
+            layout::pad $net $x $y
         }
     }
     box values 0 0 0 0

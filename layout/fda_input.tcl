@@ -38,7 +38,6 @@ namespace eval fda_input {
     variable stub_fingers {4 12 21 30 39 48 57 65}
 }
 
-interp alias {} fda_input::fmt {} layout::um
 
 interp alias {} fda_input::rect {} layout::paint_box
 
@@ -68,15 +67,6 @@ proc fda_input::device {row finger} {
     }
 }
 
-proc fda_input::place {name x y args} {
-    variable well
-    set x [expr {$x - $well}]
-    set y [expr {$y - $well}]
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    magic::gencell sg13g2::sg13_hv_pmos $name {*}$args m 1 \
-        viasrc 0 viadrn 0 viagate 0 doports 0 guard 0
-}
-
 proc fda_input::via1_column {x y1 y2} {
     rect via1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
@@ -88,11 +78,7 @@ proc fda_input::pad {net x y {stack 1}} {
         rect m2 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
         rect via2 [expr {$x - 0.305}] [expr {$y - 0.305}] [expr {$x + 0.305}] [expr {$y + 0.305}]
     }
-    rect m3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    label $net c metal3
-    select area label
-    port make
-    select clear
+    layout::pad $net $x $y
 }
 
 proc fda_input::pins_raw {} {
@@ -126,27 +112,23 @@ proc draw_fda_input {} {
         far2 far2 near2 near2 groups groups stub_fingers stub_fingers
 
     # Start from an empty cell
-    load fda_input
-    box values -10um -10um [fda_input::fmt [expr {$width + 10}]]um [fda_input::fmt [expr {$height + 10}]]um
-    select area
-    delete
+    layout::clear fda_input
 
     # Place the tail row, one dummy finger at each end
-    fda_input::place tail [expr {[fda_input::tail_x 0] - $contact_in}] $tail_y \
-        w 10 l 2 nf 42 topc 1 botc 0
+    layout::mos tail pmos [expr {[fda_input::tail_x 0] - $contact_in}] $tail_y 10 2 42 top
 
     # Place the pair rows, gates facing the channel
     set row_x [expr {[fda_input::pair_x 0] - $contact_in}]
-    fda_input::place pair1 $row_x $row1_y w 20 l 0.7 nf 70 topc 1 botc 0
-    fda_input::place pair2 $row_x $row2_y w 20 l 0.7 nf 70 topc 0 botc 1
+    layout::mos pair1 pmos $row_x $row1_y 20 0.7 70 top
+    layout::mos pair2 pmos $row_x $row2_y 20 0.7 70 bottom
 
     # Place the pair dummies
     set dummy_left [expr {$row_x - 0.3 - $dummy_width}]
     set dummy_right [expr {[fda_input::pair_x 70] + $contact_in + 0.3}]
-    foreach {name x y top bottom} [list \
-        dummy1l $dummy_left $row1_y 1 0  dummy1r $dummy_right $row1_y 1 0 \
-        dummy2l $dummy_left $row2_y 0 1  dummy2r $dummy_right $row2_y 0 1] {
-        fda_input::place $name $x $y w 20 l 0.7 nf 2 topc $top botc $bottom
+    foreach {name x y side} [list \
+        dummy1l $dummy_left $row1_y top  dummy1r $dummy_right $row1_y top \
+        dummy2l $dummy_left $row2_y bottom  dummy2r $dummy_right $row2_y bottom] {
+        layout::mos $name pmos $x $y 20 0.7 2 $side
     }
 
     # Draw the n-well, the n-tap ring and the channel strip

@@ -27,6 +27,10 @@ namespace eval fda_out {
     variable cap_bottom 38.05
     variable cap_size 45.2
 
+    # TopVia1 of each top-plate tab: offset left of its resistor, bottom and top edges
+    variable tab_offset 2.6
+    variable tab_via {36.5 37.5}
+
     # Devices: name, type, fingers, finger width, length, centre
     variable devices {
         ML1A pmos 10 10 2   14.27  7.62
@@ -256,14 +260,7 @@ proc fda_out::pins {} {
     return $list
 }
 
-# Empty the cell before drawing
-proc fda_out::clear {cell} {
-    load $cell -force
-    box values -1000um -1000um 1000um 1000um
-    select area
-    delete
-    erase *
-}
+interp alias {} fda_out::clear {} layout::clear
 
 proc draw_fda_out {side} {
     if {$side ni {P N}} {
@@ -369,7 +366,9 @@ proc draw_fda_out {side} {
             tap_strips $inst 0 $outp_bus [expr {$strip_width - 0.1}]
         }
 
-        # Tie resistors to gate tracks and plates
+        # Tie resistors to gate tracks, and their upper heads to the top plates
+        # The bottom plate covers the head, so the top plate comes down through a TopMetal1 tab
+        # that reaches below the bottom plate's edge, left of the resistor.
         foreach {inst gate} $resistors track [list $gpp_track $gnp_track] {
             set x [strip $gate 3]
             set low [expr {$res_y - 2.05}]
@@ -377,17 +376,22 @@ proc draw_fda_out {side} {
             rect m2 [expr {$x - 0.2}] [expr {[lindex $track 0] + 0.04}] \
                 [expr {$x + 0.2}] [expr {$low + 0.185}]
             stack [expr {$x - 0.315}] [expr {$high - 0.1}] [expr {$x + 0.315}] \
-                [expr {$high + 0.1}] 2 5
+                [expr {$high + 0.1}] 2 3
+            set tab [expr {$x - $tab_offset}]
+            lassign $tab_via y1 y2
+            rect m3 [expr {$tab - 0.4}] [expr {$y1 + 0.1}] [expr {$x + 0.375}] [expr {$y2 - 0.1}]
+            rect m3 [expr {$x - 0.375}] [expr {$y1 + 0.1}] [expr {$x + 0.375}] [expr {$high + 0.16}]
+            stack [expr {$tab - 0.3}] [expr {$y1 + 0.2}] [expr {$tab + 0.3}] [expr {$y2 - 0.2}] 3 5
+            rect m5 [expr {$tab - 0.6}] [expr {$y1 - 0.1}] [expr {$tab + 0.6}] [expr {$y2 + 0.1}]
+            rect via5 [expr {$tab - 0.5}] $y1 [expr {$tab + 0.5}] $y2
+            rect m6 [expr {$tab - 0.9}] [expr {$y1 - 0.3}] [expr {$tab + 0.9}] [expr {$cap_bottom + 1.6}]
         }
 
-        # Drop top plates to the OUTP bus
+        # Join the bottom plates across the gap and drop them to the OUTP bus
         set gap_left [expr {$cap_size + 0.6}]
         set gap_right [expr {$width - $cap_size - 0.6}]
-        rect m5 $gap_left $cap_bottom $gap_right [expr {$cap_bottom + 3.7}]
-        rect m6 [expr {$cap_size - 1.2}] [expr {$cap_bottom + 0.85}] \
-            [expr {$width - $cap_size + 1.2}] [expr {$cap_bottom + 3.95}]
-        rect via5 [expr {$gap_left + 0.2}] [expr {$cap_bottom + 1.3}] \
-            [expr {$gap_right - 0.2}] [expr {$cap_bottom + 3.5}]
+        rect m5 [expr {$cap_size - 0.3}] $cap_bottom [expr {$width - $cap_size + 0.3}] \
+            [expr {$cap_bottom + 3.7}]
         stack [expr {$gap_left + 0.2}] [expr {$cap_bottom + 0.2}] \
             [expr {$gap_right - 0.2}] [expr {$cap_bottom + 1.0}] 3 5
         rect m3 [expr {$gap_left + 0.14}] $bus_bottom [expr {$gap_right - 0.14}] \

@@ -24,6 +24,14 @@ def test_missing_record_fails(tmp_path):
         datasheet.record(tmp_path / "absent.md")
 
 
+def test_missing_signoff_run_stops_with_one_line(tmp_path, capsys):
+    status = datasheet.main(["--signoff", str(tmp_path / "signoff"), "--out", str(tmp_path / "sheet.md")])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert error.count("\n") == 1 and "make corners" in error
+    assert not (tmp_path / "sheet.md").exists()
+
+
 def test_readme_table_is_the_datasheets():
     readme = (ROOT / "README.md").read_text()
     inside = readme.split(datasheet.README_START)[1].split(datasheet.README_END)[0]

@@ -100,3 +100,33 @@ def test_quad_records_read_every_channel_and_decoupling(tmp_path):
     rows = [line for line in (tmp_path / "crosstalk.md").read_text().splitlines() if line.startswith("| ")]
     assert [row.split(" | ")[0] for row in rows[1:]] == ["| none", "| 100 nF", "| 1 uF"]
     assert "| 0.2000 | 0.6000 |" in rows[1]
+
+
+def margin_logs(folder, skip=None):
+    for netlist, offset in (("schematic", 0.0), ("signoff", 8.0), ("own", 1.0)):
+        for corner, base in (("tt", 62.0), ("ss_cold", 66.0), ("ss_hot", 65.0), ("ff_hot", 58.0)):
+            for bench, text in (("loop_fda", "pm_dm_deg = {a}\npm_cm_deg = {b}\n"),
+                                ("loop_ni", "pm_p_deg = {a}\npm_n_deg = {b}\n")):
+                if (netlist, bench, corner) == skip:
+                    text = "ngspice: timestep too small\n"
+                path = folder / netlist / "spec" / bench / corner
+                path.mkdir(parents=True)
+                (path / "run.log").write_text(text.format(a=base + offset, b=base + offset - 3.0))
+
+
+def test_margins_table_has_each_netlist_and_corner(tmp_path):
+    print("records: margins on three netlists", flush=True)
+    margin_logs(tmp_path)
+    out = tmp_path / "margins.md"
+    records.margins(tmp_path, out)
+    rows = [line for line in out.read_text().splitlines() if line.startswith("| pm_")]
+    assert len(rows) == 12
+    assert rows[0] == "| pm_fda | schematics | 62.0 | 66.0 | 65.0 | 58.0 |"
+    assert rows[1] == "| pm_fda | signoff's extraction | 70.0 | 74.0 | 73.0 | 66.0 |"
+    assert rows[5] == "| pm_cm | project's extraction | 60.0 | 64.0 | 63.0 | 56.0 |"
+
+
+def test_margins_without_a_figure_fail(tmp_path):
+    margin_logs(tmp_path, skip=("signoff", "loop_ni", "ff_hot"))
+    with pytest.raises(ValueError):
+        records.margins(tmp_path, tmp_path / "margins.md")

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bias from IB} -400 -10 0 0 0.3 0.3 {}
-T {IB diode, 10 uA, 25 um fingers} -60 -85 0 0 0.2 0.2 {}
+T {IB diode, 10 uA, two 12.5 um fingers in the row of its copies} -60 -85 0 0 0.2 0.2 {}
 T {3 x MB1, 30 uA into MB3} 360 -85 0 0 0.2 0.2 {}
 T {VBP diode, 5 uA per 10 um finger, gm/ID 7} 780 -85 0 0 0.2 0.2 {}
 T {2 fingers, 10 uA} 1200 -85 0 0 0.2 0.2 {}
@@ -60,7 +60,7 @@ T {ML1 twin} 2880 955 0 0 0.2 0.2 {}
 T {MO1 twin} 3300 955 0 0 0.2 0.2 {}
 T {MO2 twin} 3720 955 0 0 0.2 0.2 {}
 T {Miller compensation} -400 1290 0 0 0.3 0.3 {}
-T {2.9 pF, 2 per side give GBW near 57 MHz} -60 1215 0 0 0.2 0.2 {}
+T {2.9 pF, 2 per side give GBW near 57 MHz, bottom plate on the output} -60 1215 0 0 0.2 0.2 {}
 T {1 kOhm, near 1/gm of MO1} 360 1215 0 0 0.2 0.2 {}
 T {CC1 twin} 780 1215 0 0 0.2 0.2 {}
 T {RZ1 twin} 1200 1215 0 0 0.2 0.2 {}
@@ -94,12 +94,12 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=VCMREF}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=IB}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB1 l=4u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB1 l=4u w=25u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MB2 l=4u w=75u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MB2 l=4u w=75u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l19 sig_type=std_logic lab=BNC1}
 C {lab_pin.sym} 2080 0 0 0 {name=l20 sig_type=std_logic lab=BNC1}
 C {lab_pin.sym} 2120 30 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 0 0 0 {name=MB6 l=4u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 0 0 0 {name=MB6 l=4u w=25u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 1 {name=l23 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 2500 0 0 0 {name=l24 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2540 30 0 1 {name=l25 sig_type=std_logic lab=VSS}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1280 230 0 1 {name=l45 sig_type=std_logic lab=FDX}
 C {lab_pin.sym} 1240 260 0 0 {name=l46 sig_type=std_logic lab=FD}
 C {lab_pin.sym} 1280 290 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 260 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=MB8 l=4u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=MB8 l=4u w=25u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 1 {name=l49 sig_type=std_logic lab=VABP}
 C {lab_pin.sym} 1660 260 0 0 {name=l50 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1700 290 0 1 {name=l51 sig_type=std_logic lab=VSS}
@@ -336,26 +336,26 @@ C {lab_pin.sym} 3760 1040 0 0 {name=l190 sig_type=std_logic lab=GNN}
 C {lab_pin.sym} 3800 1070 0 1 {name=l191 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3800 1040 0 1 {name=l192 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CC1 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l193 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 1330 0 1 {name=l194 sig_type=std_logic lab=ZP1}
+C {lab_pin.sym} 0 1270 0 1 {name=l193 sig_type=std_logic lab=ZP1}
+C {lab_pin.sym} 0 1330 0 1 {name=l194 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/rppd.sym} 420 1300 0 0 {name=RZ1 w=1e-6 l=3.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1270 0 1 {name=l195 sig_type=std_logic lab=ZP1}
 C {lab_pin.sym} 420 1330 0 1 {name=l196 sig_type=std_logic lab=GPP}
 C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=CC2 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 1270 0 1 {name=l197 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 840 1330 0 1 {name=l198 sig_type=std_logic lab=ZP2}
+C {lab_pin.sym} 840 1270 0 1 {name=l197 sig_type=std_logic lab=ZP2}
+C {lab_pin.sym} 840 1330 0 1 {name=l198 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/rppd.sym} 1260 1300 0 0 {name=RZ2 w=1e-6 l=3.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1270 0 1 {name=l199 sig_type=std_logic lab=ZP2}
 C {lab_pin.sym} 1260 1330 0 1 {name=l200 sig_type=std_logic lab=GNP}
 C {sg13g2_pr/cap_cmim.sym} 1680 1300 0 0 {name=CC3 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 1270 0 1 {name=l201 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1680 1330 0 1 {name=l202 sig_type=std_logic lab=ZN1}
+C {lab_pin.sym} 1680 1270 0 1 {name=l201 sig_type=std_logic lab=ZN1}
+C {lab_pin.sym} 1680 1330 0 1 {name=l202 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 2100 1300 0 0 {name=RZ3 w=1e-6 l=3.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1270 0 1 {name=l203 sig_type=std_logic lab=ZN1}
 C {lab_pin.sym} 2100 1330 0 1 {name=l204 sig_type=std_logic lab=GPN}
 C {sg13g2_pr/cap_cmim.sym} 2520 1300 0 0 {name=CC4 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2520 1270 0 1 {name=l205 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2520 1330 0 1 {name=l206 sig_type=std_logic lab=ZN2}
+C {lab_pin.sym} 2520 1270 0 1 {name=l205 sig_type=std_logic lab=ZN2}
+C {lab_pin.sym} 2520 1330 0 1 {name=l206 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/rppd.sym} 2940 1300 0 0 {name=RZ4 w=1e-6 l=3.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 1270 0 1 {name=l207 sig_type=std_logic lab=ZN2}
 C {lab_pin.sym} 2940 1330 0 1 {name=l208 sig_type=std_logic lab=GNN}
@@ -427,7 +427,7 @@ C {lab_pin.sym} 2960 2110 0 1 {name=lw7a sig_type=std_logic lab=WMID}
 C {lab_pin.sym} 2920 2080 0 0 {name=lw7b sig_type=std_logic lab=WMID}
 C {lab_pin.sym} 2960 2050 0 1 {name=lw7c sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2960 2080 0 1 {name=lw7d sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3360 2080 0 0 {name=MW9 l=4u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 2080 0 0 {name=MW9 l=4u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3380 2050 0 1 {name=lw8a sig_type=std_logic lab=SVTAIL}
 C {lab_pin.sym} 3340 2080 0 0 {name=lw8b sig_type=std_logic lab=IB}
 C {lab_pin.sym} 3380 2110 0 1 {name=lw8c sig_type=std_logic lab=VSS}

@@ -10,37 +10,37 @@ C {opin.sym} -400 -360 0 0 {name=p3 lab=OUT}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=IB}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=4u w=6.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=4u w=6.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {MB0 IB diode at the density of M3, M4} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MB1 l=4u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MB1 l=4u w=12.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 920 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {MB1 20 uA into MB2} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MB2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MB2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1820 30 0 1 {name=l11 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1820 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {MB2 1/15 of MT} 1740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=MT l=1u w=300u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=MT l=1u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 0 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2720 30 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2720 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {MT 300 uA tail, L 1 um, gm/ID 7, 0.55 V to spare at 3.0 V ss -40 C with INP at 1.55 V} 2640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M1 l=0.5u w=212u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M1 l=0.5u w=212u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 20 290 0 1 {name=l19 sig_type=std_logic lab=FN1}
 C {lab_pin.sym} 20 260 0 1 {name=l20 sig_type=std_logic lab=TAIL}
 T {M1 150 uA, IC near 3, gm/ID 11 and id/W 0.71 uA/um at L 0.5 um from build/gmid pmos table, 0.28 pF gate, body on TAIL for headroom} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 260 0 0 {name=M2 l=0.5u w=212u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 260 0 0 {name=M2 l=0.5u w=212u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 230 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 880 260 0 0 {name=l22 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 920 290 0 1 {name=l23 sig_type=std_logic lab=FN2}
@@ -58,37 +58,37 @@ C {lab_pin.sym} 2680 260 0 0 {name=l30 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2720 290 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2720 260 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {M4 as M3} 2640 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M5 l=1u w=54u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M5 l=1u w=54u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l33 sig_type=std_logic lab=XL}
 C {lab_pin.sym} -20 520 0 0 {name=l34 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 20 550 0 1 {name=l35 sig_type=std_logic lab=FN1}
 C {lab_pin.sym} 20 520 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {M5 cascode 45 uA, gm/ID 12.5} -60 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=M6 l=1u w=54u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=M6 l=1u w=54u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 490 0 1 {name=l37 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 880 520 0 0 {name=l38 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 920 550 0 1 {name=l39 sig_type=std_logic lab=FN2}
 C {lab_pin.sym} 920 520 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {M6 as M5} 840 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=M7 l=1u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=M7 l=1u w=100u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 520 0 0 {name=l42 sig_type=std_logic lab=XL}
 C {lab_pin.sym} 1820 550 0 1 {name=l43 sig_type=std_logic lab=ML}
 C {lab_pin.sym} 1820 520 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {M7 mirror 45 uA, L 1 um, W*L 100 um2 for offset} 1740 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 520 0 0 {name=M8 l=1u w=100u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 520 0 0 {name=M8 l=1u w=100u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 490 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 520 0 0 {name=l46 sig_type=std_logic lab=XL}
 C {lab_pin.sym} 2720 550 0 1 {name=l47 sig_type=std_logic lab=MR}
 C {lab_pin.sym} 2720 520 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {M8 as M7} 2640 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M9 l=0.5u w=90u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M9 l=0.5u w=90u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l49 sig_type=std_logic lab=ML}
 C {lab_pin.sym} -20 780 0 0 {name=l50 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 810 0 1 {name=l51 sig_type=std_logic lab=XL}
 C {lab_pin.sym} 20 780 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {M9 cascode, gm/ID 12.5} -60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=M10 l=0.5u w=90u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=M10 l=0.5u w=90u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 750 0 1 {name=l53 sig_type=std_logic lab=MR}
 C {lab_pin.sym} 880 780 0 0 {name=l54 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 920 810 0 1 {name=l55 sig_type=std_logic lab=GP}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1780 780 0 0 {name=l58 sig_type=std_logic lab=VABP}
 C {lab_pin.sym} 1820 810 0 1 {name=l59 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1820 780 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {M11 floating class-AB control, shares the 45 uA branch with M12} 1740 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 780 0 0 {name=M12 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 780 0 0 {name=M12 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 750 0 1 {name=l61 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2680 780 0 0 {name=l62 sig_type=std_logic lab=VABN}
 C {lab_pin.sym} 2720 810 0 1 {name=l63 sig_type=std_logic lab=GN}
@@ -112,7 +112,7 @@ C {lab_pin.sym} -20 1040 0 0 {name=l66 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 20 1070 0 1 {name=l67 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 20 1040 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {M13 output, 250 uA quiescent at gm/ID 8.5, 4 mS with M14 puts the output pole above 100 MHz} -60 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1040 0 0 {name=M14 l=0.5u w=36u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1040 0 0 {name=M14 l=0.5u w=36u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1010 0 1 {name=l69 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 880 1040 0 0 {name=l70 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 920 1070 0 1 {name=l71 sig_type=std_logic lab=VSS}
@@ -136,7 +136,7 @@ C {lab_pin.sym} -20 1300 0 0 {name=l82 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 20 1330 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1300 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {M17 replica of M14 at 1/25} -60 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=M18 l=4u w=6.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=M18 l=4u w=6.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1270 0 1 {name=l85 sig_type=std_logic lab=VABP}
 C {lab_pin.sym} 880 1300 0 0 {name=l86 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 920 1330 0 1 {name=l87 sig_type=std_logic lab=VSS}
@@ -160,7 +160,7 @@ C {lab_pin.sym} -20 1560 0 0 {name=l98 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 1590 0 1 {name=l99 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 20 1560 0 1 {name=l100 sig_type=std_logic lab=VDD}
 T {M21 10 uA, 1/30 of MT} -60 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1560 0 0 {name=M22 l=1u w=10.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1560 0 0 {name=M22 l=1u w=10.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1530 0 1 {name=l101 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 880 1560 0 0 {name=l102 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 920 1590 0 1 {name=l103 sig_type=std_logic lab=CN}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1780 1560 0 0 {name=l106 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1820 1590 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1560 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {M23 triode bottom of M22} 1740 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1560 0 0 {name=M24 l=4u w=6.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1560 0 0 {name=M24 l=4u w=6.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1530 0 1 {name=l109 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2680 1560 0 0 {name=l110 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2720 1590 0 1 {name=l111 sig_type=std_logic lab=VSS}
@@ -191,37 +191,18 @@ C {lab_pin.sym} 920 1850 0 1 {name=l119 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 920 1820 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {M26 triode bottom of M25} 840 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 1820 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1790 0 1 {name=l121 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1800 1850 0 1 {name=l122 sig_type=std_logic lab=ZP}
-T {C1 Miller 2.4 pF, GBW gm1/(C1+C2) near 50 MHz} 1740 1870 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 1790 0 1 {name=l121 sig_type=std_logic lab=ZP}
+C {lab_pin.sym} 1800 1850 0 1 {name=l122 sig_type=std_logic lab=OUT}
+T {C1 Miller 2.4 pF, GBW gm1/(C1+C2) near 50 MHz, bottom plate on OUT} 1740 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 1820 0 0 {name=R1 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 1790 0 1 {name=l123 sig_type=std_logic lab=ZP}
 C {lab_pin.sym} 2700 1850 0 1 {name=l124 sig_type=std_logic lab=GP}
 T {R1 860 Ohm, zero in the left half plane for 68 deg PM at tt} 2640 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2080 0 0 {name=C2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2050 0 1 {name=l125 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 0 2110 0 1 {name=l126 sig_type=std_logic lab=ZN}
+C {lab_pin.sym} 0 2050 0 1 {name=l125 sig_type=std_logic lab=ZN}
+C {lab_pin.sym} 0 2110 0 1 {name=l126 sig_type=std_logic lab=OUT}
 T {C2 Miller 2.4 pF} -60 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 2080 0 0 {name=R2 w=2e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2050 0 1 {name=l127 sig_type=std_logic lab=ZN}
 C {lab_pin.sym} 900 2110 0 1 {name=l128 sig_type=std_logic lab=GN}
 T {R2 as R1} 840 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 2080 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1800 2050 0 1 {name=l129 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1800 2110 0 1 {name=l130 sig_type=std_logic lab=VSS}
-T {C3 wire loads} 1740 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 2080 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2700 2050 0 1 {name=l131 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 2700 2110 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 2340 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 2310 0 1 {name=l133 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 0 2370 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 2340 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 2310 0 1 {name=l135 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 900 2370 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 2340 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 2310 0 1 {name=l137 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1800 2370 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2700 2340 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2700 2310 0 1 {name=l139 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 2700 2370 0 1 {name=l140 sig_type=std_logic lab=VSS}

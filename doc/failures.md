@@ -26,7 +26,7 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 **Odd finger counts in common-centroid rows.** Each input device is 35 two-finger units, and the CMFB mirrors, cascodes and MB15 have odd finger counts, so no row of whole units is exactly common-centroid. Single fingers with their drains at the row ends make the input pair exact, and the fold stage uses separate diffusion islands, which leaves MM3 and MM4 half a finger pitch off the axis.
 
-**Phase margins moved with the extracted core.** At ff_hot the differential margin rose from 61.4 to 65.3 deg and the common-mode margin fell from 61.0 to 59.4 deg. With its lead capacitors left out, the differential loop now keeps 50.7 to 56.1 deg, so the planted fault that removes them is no longer caught (listed in signoff/pending), and a second planted fault bypasses the nulling resistors of albis_ni.
+**Phase margins read high on signoff's extraction.** On signoff's extraction of albis_fda the differential margin at ff_hot rose from 61.4 deg (schematic) to 65.3 deg, and the crossover rose from 19.8 to 21.3 MHz, which added wiring alone cannot do. signoff's extraction sets pre_layout=0 on every MOS, which shortens the capacitive channel length and cuts the gate overlap in the kit's models on the expectation that a full extractor returns the gate-to-contact coupling, and Magic's capacitance-only extraction does not (an input device's Cgg fell from 2.40 to 1.78 pF). The planted fault lead_caps_out then read 50.7 to 56.1 deg and was listed as a miss that the layout had hidden. The project now simulates its own extraction, signoff's netlist with pre_layout=1 (make extracted), which reads 57.6 deg at ff_hot, and lead_caps_out is caught again at every corner.
 
 ## albis_ni
 
@@ -56,6 +56,8 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 
 **Four-channel samples 260 to 485 mV off (tt, mismatch).** Two of 30 samples of quad_baseline failed their operating point, and ngspice's fallback to a transient operating point left the 1 uF capacitors at the baseline pins uncharged (VCMREF at 0.76 V). Through 10 Ohm they charge with a 10 us time constant, so after 2 us every channel read OUTP 262 mV and OUTN 485 mV low. More Newton iterations and gmin and source steps did not help. 1 TOhm from every node to ground lets every sample converge, and the testbench now prints no figure when the pins move during the run.
+
+**Testbenches out of time with albis_ni extracted.** signoff's extraction gives every finger its own instance, 236 in each albis_ni against 30 devices in its schematic. With both stages drawn, the first sign-off run timed out in the start-up and four-channel testbenches at every corner and in loop_fda at ss_cold, and its spec check took 21 minutes. The project's extraction now merges each device's fingers into one instance with ng, as the schematic gives it, and the whole sign-off run takes 3.5 minutes on 8 cores.
 
 ## Behavioural model
 
