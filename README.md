@@ -57,7 +57,7 @@ Two leaf cells are drawn, each by a Magic Tcl script on the shared helpers of la
 
 ![albis_fda, drawn by layout/albis_fda.tcl (make layout)](doc/albis_fda_layout.png)
 
-albis_fda is 295 x 210 um (62,100 um2, from signoff's area figure) with 2,960 fF of extracted wiring capacitance. The output stages with their Miller capacitors sit left (OUTP) and right (OUTN) of a vertical axis, the input pair above the fold stage on that axis, and the bias, CMFB and common-mode servo below. The input pair is common-centroid over two rows with dummies, and the fold sinks, CMFB sinks and their mirrors are interdigitated in common-centroid rows. Each Miller capacitor has its Metal5 bottom plate on its output and its top plate on the nulling resistor. Each subcell has its own guard ring, and the top cell wires them on Metal4 and Metal5.
+albis_fda is 295 x 210 um (62,100 um2, from signoff's area figure) with 2,962 fF of extracted wiring capacitance. The output stages with their Miller capacitors sit left (OUTP) and right (OUTN) of a vertical axis, the input pair above the fold stage on that axis, and the bias, CMFB and common-mode servo below. The input pair is common-centroid over two rows with dummies, and the fold sinks, CMFB sinks and their mirrors are interdigitated in common-centroid rows. Each Miller capacitor has its Metal5 bottom plate on its output and its top plate on the nulling resistor. Each subcell has its own guard ring, and the top cell wires them on Metal4 and Metal5.
 
 ![albis_ni, drawn by layout/albis_ni.tcl (make layout)](doc/albis_ni_layout.png)
 
