@@ -1,6 +1,6 @@
 # Corners
 
-Made by `make corners` on 2026-12-22, commit 19a6a79 with uncommitted changes: `signoff run signoff/albis.toml` took 3 min 27 s and ended with `SIGNOFF PASS albis: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The table is the one that signoff wrote. albis_fda and albis_ni are simulated from the project's extraction of their layouts in every row and the other blocks from their schematics, which is why signoff's status reads 'on the schematic'.
+Made by `make corners` on 2026-12-22, commit 29bd00e: `signoff run signoff/albis.toml` took 3 min 32 s and ended with `SIGNOFF PASS albis: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The table is the one that signoff wrote. albis_fda and albis_ni are simulated from the project's extraction of their layouts in every row and the other blocks from their schematics, which is why signoff's status reads 'on the schematic'.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

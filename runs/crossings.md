@@ -1,57 +1,57 @@
 # Crossings
 
-Made by `make crossings` on 2026-12-22, commit 97cbdd4, with `signoff sim benches/blocks.toml BENCH --corner CORNER` on the netlists that signoff/albis.toml simulates. The corners are defined in benches/blocks.toml. Each section holds what signoff printed for one testbench: its figures at each crossing and whether the specification's rows that use them were met there. An exit status of 1 means that a row was missed.
+Made by `make crossings` on 2026-12-22, commit 81e2dfa, with `signoff sim benches/blocks.toml BENCH --corner CORNER` on the netlists that signoff/albis.toml simulates. The corners are defined in benches/blocks.toml. Each section holds what signoff printed for one testbench: its figures at each crossing and whether the specification's rows that use them were met there. An exit status of 1 means that a row was missed.
 
 ## ac
 
 ```
 == ss_cold_bcs
-ac ss_cold_bcs: gain_db=5.8463, gain=1.9603, f3db=3.0907e+07, f3db_mhz=30.907
-row gain, met on the schematic: 1.960272 (at least 1.94, at most 2.06) at ss_cold_bcs
-row bandwidth, met on the schematic: 30.90705 MHz (at least 8) at ss_cold_bcs
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
+ac ss_cold_bcs: gain_db=5.8464, gain=1.9603, f3db=3.0759e+07, f3db_mhz=30.759
+row gain, met on the schematic: 1.960278 (at least 1.94, at most 2.06) at ss_cold_bcs
+row bandwidth, met on the schematic: 30.75855 MHz (at least 8) at ss_cold_bcs
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
 == exit 0
 == ff_cold
-ac ff_cold: gain_db=5.8464, gain=1.9603, f3db=3.0974e+07, f3db_mhz=30.974
-row gain, met on the schematic: 1.960288 (at least 1.94, at most 2.06) at ff_cold
-row bandwidth, met on the schematic: 30.9738 MHz (at least 8) at ff_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
+ac ff_cold: gain_db=5.8464, gain=1.9603, f3db=3.0841e+07, f3db_mhz=30.841
+row gain, met on the schematic: 1.960295 (at least 1.94, at most 2.06) at ff_cold
+row bandwidth, met on the schematic: 30.84129 MHz (at least 8) at ff_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
 == exit 0
 == ff_cold_wcs
-ac ff_cold_wcs: gain_db=6.1143, gain=2.0217, f3db=2.0017e+07, f3db_mhz=20.017
-row gain, met on the schematic: 2.021685 (at least 1.94, at most 2.06) at ff_cold_wcs
-row bandwidth, met on the schematic: 20.01682 MHz (at least 8) at ff_cold_wcs
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
+ac ff_cold_wcs: gain_db=6.1143, gain=2.0217, f3db=2.0745e+07, f3db_mhz=20.745
+row gain, met on the schematic: 2.021695 (at least 1.94, at most 2.06) at ff_cold_wcs
+row bandwidth, met on the schematic: 20.74483 MHz (at least 8) at ff_cold_wcs
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
 == exit 0
 == ff_hot_low
-ac ff_hot_low: gain_db=5.8756, gain=1.9669, f3db=2.6136e+07, f3db_mhz=26.136
-row gain, met on the schematic: 1.966892 (at least 1.94, at most 2.06) at ff_hot_low
-row bandwidth, met on the schematic: 26.136 MHz (at least 8) at ff_hot_low
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
+ac ff_hot_low: gain_db=5.8756, gain=1.9669, f3db=2.6299e+07, f3db_mhz=26.299
+row gain, met on the schematic: 1.966894 (at least 1.94, at most 2.06) at ff_hot_low
+row bandwidth, met on the schematic: 26.29934 MHz (at least 8) at ff_hot_low
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
 == exit 0
 == sf_cold
-ac sf_cold: gain_db=6.1142, gain=2.0217, f3db=2.0271e+07, f3db_mhz=20.271
-row gain, met on the schematic: 2.021679 (at least 1.94, at most 2.06) at sf_cold
-row bandwidth, met on the schematic: 20.27072 MHz (at least 8) at sf_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
+ac sf_cold: gain_db=6.1143, gain=2.0217, f3db=2.0949e+07, f3db_mhz=20.949
+row gain, met on the schematic: 2.021688 (at least 1.94, at most 2.06) at sf_cold
+row bandwidth, met on the schematic: 20.94878 MHz (at least 8) at sf_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
 == exit 0
 == sf_hot
-ac sf_hot: gain_db=5.8757, gain=1.9669, f3db=2.6312e+07, f3db_mhz=26.312
-row gain, met on the schematic: 1.966921 (at least 1.94, at most 2.06) at sf_hot
-row bandwidth, met on the schematic: 26.3124 MHz (at least 8) at sf_hot
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
+ac sf_hot: gain_db=5.8758, gain=1.9669, f3db=2.6549e+07, f3db_mhz=26.549
+row gain, met on the schematic: 1.966926 (at least 1.94, at most 2.06) at sf_hot
+row bandwidth, met on the schematic: 26.54948 MHz (at least 8) at sf_hot
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
 == exit 0
 == fs_cold
-ac fs_cold: gain_db=6.1142, gain=2.0217, f3db=1.9749e+07, f3db_mhz=19.749
-row gain, met on the schematic: 2.021673 (at least 1.94, at most 2.06) at fs_cold
-row bandwidth, met on the schematic: 19.7494 MHz (at least 8) at fs_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
+ac fs_cold: gain_db=6.1143, gain=2.0217, f3db=2.0488e+07, f3db_mhz=20.488
+row gain, met on the schematic: 2.021682 (at least 1.94, at most 2.06) at fs_cold
+row bandwidth, met on the schematic: 20.48831 MHz (at least 8) at fs_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
 == exit 0
 == fs_hot
-ac fs_hot: gain_db=5.8757, gain=1.9669, f3db=2.5525e+07, f3db_mhz=25.525
-row gain, met on the schematic: 1.966912 (at least 1.94, at most 2.06) at fs_hot
-row bandwidth, met on the schematic: 25.52451 MHz (at least 8) at fs_hot
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
+ac fs_hot: gain_db=5.8757, gain=1.9669, f3db=2.5967e+07, f3db_mhz=25.967
+row gain, met on the schematic: 1.966915 (at least 1.94, at most 2.06) at fs_hot
+row bandwidth, met on the schematic: 25.96675 MHz (at least 8) at fs_hot
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.ac/spec
 == exit 0
 ```
 
@@ -96,35 +96,35 @@ Not a sign-off. Schematic of albis_bias_ref, albis_bias_out; runs in build/signo
 
 ```
 == ss_cold_bcs
-block_fda ss_cold_bcs: iq=-0.00097913, vop=1.2, von=1.2, vdiff0=-2.6527e-07, vdiffmax=0.34361, iq_ma=0.97913, vocm=1.2, vocm_error_mv=-0.0245, vdiff_offset_mv=-0.00026527, vdiff_peak=0.34362, tset3=1.6073e-06, released=1.505e-06, settle_release_us=0.10229, tset4=1.1885e-05, settle_ramp_us=11.885, gain_100k=0.98152..0.98152, f3db=3.2439e+07, f3db_mhz=32.439, fc_dm=2.603e+07, ph_dm=-115.97, fc_cm=6.8899e+06, ph_cm=-120.5, loop_dm_db=88.819, pm_dm_deg=64.029, fc_dm_mhz=26.03, loop_cm_db=122.55, pm_cm_deg=59.502, fc_cm_mhz=6.8899
+block_fda ss_cold_bcs: iq=-0.00097913, vop=1.2, von=1.2, vdiff0=-2.6527e-07, vdiffmax=0.34383, iq_ma=0.97913, vocm=1.2, vocm_error_mv=-0.0245, vdiff_offset_mv=-0.00026527, vdiff_peak=0.34383, tset3=1.6135e-06, released=1.505e-06, settle_release_us=0.10849, tset4=1.1915e-05, settle_ramp_us=11.915, gain_100k=0.98153..0.98153, f3db=3.1496e+07, f3db_mhz=31.495, fc_dm=2.3207e+07, ph_dm=-123.13, fc_cm=6.742e+06, ph_cm=-121.01, loop_dm_db=88.76, pm_dm_deg=56.867, fc_dm_mhz=23.207, loop_cm_db=122.47, pm_cm_deg=58.988, fc_cm_mhz=6.742
 Not a sign-off. Schematic of albis_fda_rnet; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == ff_cold
-block_fda ff_cold: iq=-0.0010236, vop=1.2, von=1.2, vdiff0=-1.5047e-07, vdiffmax=0.34361, iq_ma=1.0236, vocm=1.2, vocm_error_mv=-0.014, vdiff_offset_mv=-0.00015048, vdiff_peak=0.34362, tset3=1.6206e-06, released=1.505e-06, settle_release_us=0.11564, tset4=9.2647e-06, settle_ramp_us=9.2647, gain_100k=0.98153..0.98153, f3db=3.2572e+07, f3db_mhz=32.572, fc_dm=2.7003e+07, ph_dm=-114.92, fc_cm=7.0614e+06, ph_cm=-120.91, loop_dm_db=89.55, pm_dm_deg=65.078, fc_dm_mhz=27.003, loop_cm_db=123.5, pm_cm_deg=59.094, fc_cm_mhz=7.0614
+block_fda ff_cold: iq=-0.0010237, vop=1.2, von=1.2, vdiff0=-1.504e-07, vdiffmax=0.34384, iq_ma=1.0237, vocm=1.2, vocm_error_mv=-0.014, vdiff_offset_mv=-0.0001504, vdiff_peak=0.34384, tset3=1.6278e-06, released=1.505e-06, settle_release_us=0.12276, tset4=7.1373e-06, settle_ramp_us=7.1372, gain_100k=0.98153..0.98153, f3db=3.1691e+07, f3db_mhz=31.691, fc_dm=2.3864e+07, ph_dm=-122.59, fc_cm=6.904e+06, ph_cm=-121.47, loop_dm_db=89.485, pm_dm_deg=57.413, fc_dm_mhz=23.864, loop_cm_db=123.42, pm_cm_deg=58.528, fc_cm_mhz=6.904
 Not a sign-off. Schematic of albis_fda_rnet; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == ff_cold_wcs
-block_fda ff_cold_wcs: iq=-0.0010234, vop=1.2, von=1.2, vdiff0=1.3566e-07, vdiffmax=0.35408, iq_ma=1.0234, vocm=1.2, vocm_error_mv=-0.015, vdiff_offset_mv=0.00013566, vdiff_peak=0.35408, tset3=1.5939e-06, released=1.505e-06, settle_release_us=0.088948, tset4=1.0436e-05, settle_ramp_us=10.436, gain_100k=1.012..1.012, f3db=2.2529e+07, f3db_mhz=22.529, fc_dm=2.3111e+07, ph_dm=-104.5, fc_cm=5.8722e+06, ph_cm=-115.37, loop_dm_db=88.685, pm_dm_deg=75.499, fc_dm_mhz=23.111, loop_cm_db=121.28, pm_cm_deg=64.633, fc_cm_mhz=5.8722
+block_fda ff_cold_wcs: iq=-0.0010235, vop=1.2, von=1.2, vdiff0=1.356e-07, vdiffmax=0.35441, iq_ma=1.0235, vocm=1.2, vocm_error_mv=-0.015, vdiff_offset_mv=0.0001356, vdiff_peak=0.35441, tset3=1.6306e-06, released=1.505e-06, settle_release_us=0.12565, tset4=1.0461e-05, settle_ramp_us=10.461, gain_100k=1.012..1.012, f3db=2.2736e+07, f3db_mhz=22.736, fc_dm=2.0278e+07, ph_dm=-112.73, fc_cm=5.7555e+06, ph_cm=-116.03, loop_dm_db=88.621, pm_dm_deg=67.273, fc_dm_mhz=20.278, loop_cm_db=121.21, pm_cm_deg=63.97, fc_cm_mhz=5.7555
 Not a sign-off. Schematic of albis_fda_rnet; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == ff_hot_low
-block_fda ff_hot_low: iq=-0.0010042, vop=1.2, von=1.2, vdiff0=-3.0515e-07, vdiffmax=0.3447, iq_ma=1.0042, vocm=1.2, vocm_error_mv=-0.0355, vdiff_offset_mv=-0.00030515, vdiff_peak=0.3447, tset3=1.6269e-06, released=1.505e-06, settle_release_us=0.12193, tset4=1.1258e-05, settle_ramp_us=11.258, gain_100k=0.98481..0.98481, f3db=2.7833e+07, f3db_mhz=27.833, fc_dm=2.0919e+07, ph_dm=-115.37, fc_cm=5.7787e+06, ph_cm=-120.4, loop_dm_db=83.899, pm_dm_deg=64.629, fc_dm_mhz=20.919, loop_cm_db=116.52, pm_cm_deg=59.596, fc_cm_mhz=5.7787
+block_fda ff_hot_low: iq=-0.0010042, vop=1.2, von=1.2, vdiff0=-3.0514e-07, vdiffmax=0.34503, iq_ma=1.0042, vocm=1.2, vocm_error_mv=-0.0355, vdiff_offset_mv=-0.00030514, vdiff_peak=0.34503, tset3=1.634e-06, released=1.505e-06, settle_release_us=0.12903, tset4=1.1288e-05, settle_ramp_us=11.288, gain_100k=0.98482..0.98482, f3db=2.7103e+07, f3db_mhz=27.103, fc_dm=1.888e+07, ph_dm=-122.61, fc_cm=5.6556e+06, ph_cm=-120.81, loop_dm_db=83.862, pm_dm_deg=57.389, fc_dm_mhz=18.88, loop_cm_db=116.46, pm_cm_deg=59.188, fc_cm_mhz=5.6556
 Not a sign-off. Schematic of albis_fda_rnet; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == sf_cold
-block_fda sf_cold: iq=-0.00098692, vop=1.2, von=1.2, vdiff0=2.1268e-07, vdiffmax=0.35407, iq_ma=0.98693, vocm=1.2, vocm_error_mv=-0.023, vdiff_offset_mv=0.00021268, vdiff_peak=0.35407, tset3=1.5819e-06, released=1.505e-06, settle_release_us=0.076923, tset4=1.2011e-05, settle_ramp_us=12.011, gain_100k=1.012..1.012, f3db=2.2617e+07, f3db_mhz=22.617, fc_dm=2.2527e+07, ph_dm=-105.97, fc_cm=5.8762e+06, ph_cm=-115.61, loop_dm_db=88.469, pm_dm_deg=74.032, fc_dm_mhz=22.527, loop_cm_db=120.84, pm_cm_deg=64.389, fc_cm_mhz=5.8762
+block_fda sf_cold: iq=-0.00098693, vop=1.2, von=1.2, vdiff0=2.1268e-07, vdiffmax=0.35443, iq_ma=0.98693, vocm=1.2, vocm_error_mv=-0.023, vdiff_offset_mv=0.00021268, vdiff_peak=0.35443, tset3=1.5833e-06, released=1.505e-06, settle_release_us=0.078307, tset4=1.204e-05, settle_ramp_us=12.04, gain_100k=1.012..1.012, f3db=2.2764e+07, f3db_mhz=22.764, fc_dm=1.9851e+07, ph_dm=-113.9, fc_cm=5.7601e+06, ph_cm=-116.26, loop_dm_db=88.406, pm_dm_deg=66.1, fc_dm_mhz=19.851, loop_cm_db=120.76, pm_cm_deg=63.739, fc_cm_mhz=5.7601
 Not a sign-off. Schematic of albis_fda_rnet; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == sf_hot
-block_fda sf_hot: iq=-0.001017, vop=1.2, von=1.2, vdiff0=-1.9865e-07, vdiffmax=0.34473, iq_ma=1.017, vocm=1.2, vocm_error_mv=-0.023, vdiff_offset_mv=-0.00019865, vdiff_peak=0.34473, tset3=1.6331e-06, released=1.505e-06, settle_release_us=0.1281, tset4=1.044e-05, settle_ramp_us=10.44, gain_100k=0.98482..0.98482, f3db=2.8138e+07, f3db_mhz=28.138, fc_dm=2.1148e+07, ph_dm=-115.39, fc_cm=5.7113e+06, ph_cm=-119.88, loop_dm_db=84.357, pm_dm_deg=64.607, fc_dm_mhz=21.148, loop_cm_db=116.46, pm_cm_deg=60.115, fc_cm_mhz=5.7113
+block_fda sf_hot: iq=-0.001017, vop=1.2, von=1.2, vdiff0=-1.9854e-07, vdiffmax=0.34502, iq_ma=1.017, vocm=1.2, vocm_error_mv=-0.023, vdiff_offset_mv=-0.00019854, vdiff_peak=0.34503, tset3=1.6404e-06, released=1.505e-06, settle_release_us=0.1354, tset4=1.0468e-05, settle_ramp_us=10.468, gain_100k=0.98482..0.98483, f3db=2.7447e+07, f3db_mhz=27.447, fc_dm=1.9107e+07, ph_dm=-122.66, fc_cm=5.594e+06, ph_cm=-120.3, loop_dm_db=84.318, pm_dm_deg=57.343, fc_dm_mhz=19.107, loop_cm_db=116.4, pm_cm_deg=59.696, fc_cm_mhz=5.5941
 Not a sign-off. Schematic of albis_fda_rnet; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == fs_cold
-block_fda fs_cold: iq=-0.00098861, vop=1.2, von=1.2, vdiff0=2.203e-07, vdiffmax=0.35404, iq_ma=0.98861, vocm=1.2, vocm_error_mv=-0.024, vdiff_offset_mv=0.0002203, vdiff_peak=0.35404, tset3=1.5846e-06, released=1.505e-06, settle_release_us=0.079591, tset4=1.2079e-05, settle_ramp_us=12.079, gain_100k=1.012..1.012, f3db=2.2305e+07, f3db_mhz=22.305, fc_dm=2.2449e+07, ph_dm=-105.12, fc_cm=5.7886e+06, ph_cm=-115.18, loop_dm_db=88.319, pm_dm_deg=74.876, fc_dm_mhz=22.449, loop_cm_db=120.98, pm_cm_deg=64.818, fc_cm_mhz=5.7886
+block_fda fs_cold: iq=-0.00098861, vop=1.2, von=1.2, vdiff0=2.203e-07, vdiffmax=0.35439, iq_ma=0.98861, vocm=1.2, vocm_error_mv=-0.024, vdiff_offset_mv=0.0002203, vdiff_peak=0.35439, tset3=1.5864e-06, released=1.505e-06, settle_release_us=0.081383, tset4=1.2108e-05, settle_ramp_us=12.108, gain_100k=1.012..1.012, f3db=2.2515e+07, f3db_mhz=22.515, fc_dm=1.9847e+07, ph_dm=-112.92, fc_cm=5.6767e+06, ph_cm=-115.8, loop_dm_db=88.258, pm_dm_deg=67.075, fc_dm_mhz=19.847, loop_cm_db=120.91, pm_cm_deg=64.198, fc_cm_mhz=5.6767
 Not a sign-off. Schematic of albis_fda_rnet; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == fs_hot
-block_fda fs_hot: iq=-0.0010189, vop=1.2, von=1.2, vdiff0=-1.9337e-07, vdiffmax=0.34467, iq_ma=1.0189, vocm=1.2, vocm_error_mv=-0.0225, vdiff_offset_mv=-0.00019337, vdiff_peak=0.34467, tset3=1.6334e-06, released=1.505e-06, settle_release_us=0.12836, tset4=1.0423e-05, settle_ramp_us=10.423, gain_100k=0.98482..0.98482, f3db=2.7728e+07, f3db_mhz=27.728, fc_dm=2.1044e+07, ph_dm=-114.49, fc_cm=5.615e+06, ph_cm=-119.27, loop_dm_db=84.263, pm_dm_deg=65.507, fc_dm_mhz=21.044, loop_cm_db=116.67, pm_cm_deg=60.727, fc_cm_mhz=5.615
+block_fda fs_hot: iq=-0.0010189, vop=1.2, von=1.2, vdiff0=-1.9329e-07, vdiffmax=0.34498, iq_ma=1.0189, vocm=1.2, vocm_error_mv=-0.0225, vdiff_offset_mv=-0.00019329, vdiff_peak=0.34498, tset3=1.6411e-06, released=1.505e-06, settle_release_us=0.13613, tset4=1.0451e-05, settle_ramp_us=10.451, gain_100k=0.98482..0.98482, f3db=2.7188e+07, f3db_mhz=27.188, fc_dm=1.9071e+07, ph_dm=-121.64, fc_cm=5.5059e+06, ph_cm=-119.68, loop_dm_db=84.224, pm_dm_deg=58.363, fc_dm_mhz=19.071, loop_cm_db=116.6, pm_cm_deg=60.321, fc_cm_mhz=5.5059
 Not a sign-off. Schematic of albis_fda_rnet; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 ```
@@ -133,36 +133,36 @@ Not a sign-off. Schematic of albis_fda_rnet; runs in build/signoff/albis_blocks.
 
 ```
 == ss_cold_bcs
-block_ni ss_cold_bcs: iq_p=-0.00064932, iq_n=-0.00071895, base_p=0.85078, base_n=1.5488, top_p=1.5498, bottom_n=0.84983, gain_p=1.9972..6.0083, gain_n=1.9972..6.0083, f3db_p=5.2243e+07, f3db_n=5.4493e+07, fc_p=3.0458e+07, phase_p=-114.95, fc_n=2.9767e+07, phase_n=-118.86, iq_p_ma=0.64932, iq_n_ma=0.71895, error_p_mv=0.7831, error_n_mv=-1.194, step_p_v=0.69898, step_n_v=0.69898, f3db_p_mhz=52.243, f3db_n_mhz=54.493, pm_p_deg=65.052, fc_p_mhz=30.458, pm_n_deg=61.14, fc_n_mhz=29.767
-Not a sign-off. Schematic of albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
+block_ni ss_cold_bcs: iq_p=-0.00064775, iq_n=-0.00073161, base_p=0.85076, base_n=1.5488, top_p=1.5498, bottom_n=0.84978, gain_p=1.9972..6.0083, gain_n=1.9972..6.0083, f3db_p=5.3164e+07, f3db_n=5.513e+07, fc_p=3.0311e+07, phase_p=-116.72, fc_n=2.9886e+07, phase_n=-119.5, iq_p_ma=0.64775, iq_n_ma=0.73161, error_p_mv=0.7574, error_n_mv=-1.221, step_p_v=0.69899, step_n_v=0.699, f3db_p_mhz=53.164, f3db_n_mhz=55.13, pm_p_deg=63.276, fc_p_mhz=30.311, pm_n_deg=60.5, fc_n_mhz=29.886
+Not a sign-off. Schematic of albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
 == exit 0
 == ff_cold
-block_ni ff_cold: iq_p=-0.0006842, iq_n=-0.00076251, base_p=0.85063, base_n=1.5487, top_p=1.5496, bottom_n=0.84969, gain_p=1.9972..6.0083, gain_n=1.9972..6.0084, f3db_p=5.48e+07, f3db_n=5.7428e+07, fc_p=3.2252e+07, phase_p=-114.62, fc_n=3.1882e+07, phase_n=-117.46, iq_p_ma=0.6842, iq_n_ma=0.76251, error_p_mv=0.6274, error_n_mv=-1.347, step_p_v=0.69896, step_n_v=0.69896, f3db_p_mhz=54.8, f3db_n_mhz=57.428, pm_p_deg=65.377, fc_p_mhz=32.252, pm_n_deg=62.54, fc_n_mhz=31.882
-Not a sign-off. Schematic of albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
+block_ni ff_cold: iq_p=-0.00068378, iq_n=-0.00077782, base_p=0.85058, base_n=1.5486, top_p=1.5495, bottom_n=0.84964, gain_p=1.9972..6.0083, gain_n=1.9972..6.0084, f3db_p=5.5776e+07, f3db_n=5.8102e+07, fc_p=3.2107e+07, phase_p=-116.32, fc_n=3.1985e+07, phase_n=-118.13, iq_p_ma=0.68378, iq_n_ma=0.77782, error_p_mv=0.5847, error_n_mv=-1.39, step_p_v=0.69896, step_n_v=0.69897, f3db_p_mhz=55.776, f3db_n_mhz=58.102, pm_p_deg=63.677, fc_p_mhz=32.107, pm_n_deg=61.871, fc_n_mhz=31.985
+Not a sign-off. Schematic of albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
 == exit 0
 == ff_cold_wcs
-block_ni ff_cold_wcs: iq_p=-0.00068719, iq_n=-0.00075312, base_p=0.85045, base_n=1.5488, top_p=1.5493, bottom_n=0.84997, gain_p=1.9977..6.0105, gain_n=1.9977..6.0106, f3db_p=3.9566e+07, f3db_n=4.1693e+07, fc_p=2.7305e+07, phase_p=-106.59, fc_n=2.705e+07, phase_n=-108.81, iq_p_ma=0.68719, iq_n_ma=0.75312, error_p_mv=0.4493, error_n_mv=-1.169, step_p_v=0.69886, step_n_v=0.69886, f3db_p_mhz=39.566, f3db_n_mhz=41.693, pm_p_deg=73.41, fc_p_mhz=27.305, pm_n_deg=71.187, fc_n_mhz=27.05
-Not a sign-off. Schematic of albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
+block_ni ff_cold_wcs: iq_p=-0.00068779, iq_n=-0.00076746, base_p=0.85041, base_n=1.5488, top_p=1.5493, bottom_n=0.84991, gain_p=1.9977..6.0105, gain_n=1.9977..6.0106, f3db_p=4.0879e+07, f3db_n=4.2562e+07, fc_p=2.7252e+07, phase_p=-108.05, fc_n=2.7177e+07, phase_n=-109.39, iq_p_ma=0.68779, iq_n_ma=0.76746, error_p_mv=0.4065, error_n_mv=-1.212, step_p_v=0.69887, step_n_v=0.69888, f3db_p_mhz=40.879, f3db_n_mhz=42.562, pm_p_deg=71.952, fc_p_mhz=27.252, pm_n_deg=70.606, fc_n_mhz=27.177
+Not a sign-off. Schematic of albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
 == exit 0
 == ff_hot_low
-block_ni ff_hot_low: iq_p=-0.00068672, iq_n=-0.00078697, base_p=0.85066, base_n=1.5487, top_p=1.5496, bottom_n=0.84974, gain_p=1.9972..6.0085, gain_n=1.9972..6.0086, f3db_p=4.2859e+07, f3db_n=4.4748e+07, fc_p=2.4918e+07, phase_p=-115.82, fc_n=2.5066e+07, phase_n=-116.7, iq_p_ma=0.68672, iq_n_ma=0.78697, error_p_mv=0.6584, error_n_mv=-1.29, step_p_v=0.69896, step_n_v=0.69897, f3db_p_mhz=42.859, f3db_n_mhz=44.748, pm_p_deg=64.18, fc_p_mhz=24.918, pm_n_deg=63.301, fc_n_mhz=25.066
-Not a sign-off. Schematic of albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
+block_ni ff_hot_low: iq_p=-0.00068299, iq_n=-0.00078853, base_p=0.85061, base_n=1.5487, top_p=1.5496, bottom_n=0.84964, gain_p=1.9972..6.0084, gain_n=1.9972..6.0085, f3db_p=4.3523e+07, f3db_n=4.5336e+07, fc_p=2.468e+07, phase_p=-117.66, fc_n=2.4888e+07, phase_n=-118.13, iq_p_ma=0.68299, iq_n_ma=0.78853, error_p_mv=0.6052, error_n_mv=-1.349, step_p_v=0.69899, step_n_v=0.69901, f3db_p_mhz=43.523, f3db_n_mhz=45.336, pm_p_deg=62.339, fc_p_mhz=24.68, pm_n_deg=61.87, fc_n_mhz=24.888
+Not a sign-off. Schematic of albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
 == exit 0
 == sf_cold
-block_ni sf_cold: iq_p=-0.00065768, iq_n=-0.00071718, base_p=0.85059, base_n=1.549, top_p=1.5495, bottom_n=0.85008, gain_p=1.9977..6.0105, gain_n=1.9977..6.0105, f3db_p=3.9477e+07, f3db_n=4.1854e+07, fc_p=2.6569e+07, phase_p=-107.62, fc_n=2.6157e+07, phase_n=-110.57, iq_p_ma=0.65768, iq_n_ma=0.71718, error_p_mv=0.5898, error_n_mv=-1.031, step_p_v=0.6989, step_n_v=0.69889, f3db_p_mhz=39.477, f3db_n_mhz=41.854, pm_p_deg=72.384, fc_p_mhz=26.569, pm_n_deg=69.432, fc_n_mhz=26.157
-Not a sign-off. Schematic of albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
+block_ni sf_cold: iq_p=-0.00065707, iq_n=-0.00072918, base_p=0.85056, base_n=1.5489, top_p=1.5495, bottom_n=0.85003, gain_p=1.9977..6.0105, gain_n=1.9977..6.0105, f3db_p=4.0789e+07, f3db_n=4.2713e+07, fc_p=2.6509e+07, phase_p=-109.13, fc_n=2.6289e+07, phase_n=-111.12, iq_p_ma=0.65707, iq_n_ma=0.72918, error_p_mv=0.5619, error_n_mv=-1.059, step_p_v=0.69891, step_n_v=0.69891, f3db_p_mhz=40.789, f3db_n_mhz=42.714, pm_p_deg=70.869, fc_p_mhz=26.509, pm_n_deg=68.883, fc_n_mhz=26.289
+Not a sign-off. Schematic of albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
 == exit 0
 == sf_hot
-block_ni sf_hot: iq_p=-0.00070066, iq_n=-0.00080216, base_p=0.85058, base_n=1.5486, top_p=1.5495, bottom_n=0.84967, gain_p=1.9972..6.0086, gain_n=1.9972..6.0086, f3db_p=4.2706e+07, f3db_n=4.4553e+07, fc_p=2.4828e+07, phase_p=-115.78, fc_n=2.5034e+07, phase_n=-116.45, iq_p_ma=0.70066, iq_n_ma=0.80216, error_p_mv=0.5822, error_n_mv=-1.357, step_p_v=0.69896, step_n_v=0.69898, f3db_p_mhz=42.706, f3db_n_mhz=44.553, pm_p_deg=64.216, fc_p_mhz=24.828, pm_n_deg=63.553, fc_n_mhz=25.034
-Not a sign-off. Schematic of albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
+block_ni sf_hot: iq_p=-0.00069657, iq_n=-0.00080333, base_p=0.85052, base_n=1.5486, top_p=1.5495, bottom_n=0.84957, gain_p=1.9972..6.0085, gain_n=1.9972..6.0086, f3db_p=4.3428e+07, f3db_n=4.5217e+07, fc_p=2.4614e+07, phase_p=-117.64, fc_n=2.4875e+07, phase_n=-117.92, iq_p_ma=0.69657, iq_n_ma=0.80333, error_p_mv=0.524, error_n_mv=-1.419, step_p_v=0.69899, step_n_v=0.69901, f3db_p_mhz=43.428, f3db_n_mhz=45.217, pm_p_deg=62.364, fc_p_mhz=24.614, pm_n_deg=62.083, fc_n_mhz=24.875
+Not a sign-off. Schematic of albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
 == exit 0
 == fs_cold
-block_ni fs_cold: iq_p=-0.00065755, iq_n=-0.00071816, base_p=0.85057, base_n=1.549, top_p=1.5494, bottom_n=0.8501, gain_p=1.9977..6.0105, gain_n=1.9977..6.0105, f3db_p=3.7846e+07, f3db_n=4.0166e+07, fc_p=2.6071e+07, phase_p=-106.73, fc_n=2.5629e+07, phase_n=-109.77, iq_p_ma=0.65755, iq_n_ma=0.71816, error_p_mv=0.575, error_n_mv=-1.047, step_p_v=0.69886, step_n_v=0.69885, f3db_p_mhz=37.846, f3db_n_mhz=40.166, pm_p_deg=73.269, fc_p_mhz=26.071, pm_n_deg=70.23, fc_n_mhz=25.629
-Not a sign-off. Schematic of albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
+block_ni fs_cold: iq_p=-0.0006574, iq_n=-0.00073086, base_p=0.85054, base_n=1.5489, top_p=1.5494, bottom_n=0.85005, gain_p=1.9977..6.0104, gain_n=1.9977..6.0105, f3db_p=3.9091e+07, f3db_n=4.0925e+07, fc_p=2.5998e+07, phase_p=-108.24, fc_n=2.5747e+07, phase_n=-110.3, iq_p_ma=0.6574, iq_n_ma=0.73086, error_p_mv=0.5445, error_n_mv=-1.078, step_p_v=0.69887, step_n_v=0.69887, f3db_p_mhz=39.091, f3db_n_mhz=40.925, pm_p_deg=71.759, fc_p_mhz=25.998, pm_n_deg=69.697, fc_n_mhz=25.747
+Not a sign-off. Schematic of albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
 == exit 0
 == fs_hot
-block_ni fs_hot: iq_p=-0.00070133, iq_n=-0.00080376, base_p=0.85056, base_n=1.5486, top_p=1.5495, bottom_n=0.84968, gain_p=1.9972..6.0085, gain_n=1.9972..6.0086, f3db_p=4.1369e+07, f3db_n=4.3053e+07, fc_p=2.4396e+07, phase_p=-114.88, fc_n=2.4549e+07, phase_n=-115.64, iq_p_ma=0.70132, iq_n_ma=0.80376, error_p_mv=0.5645, error_n_mv=-1.378, step_p_v=0.69893, step_n_v=0.69894, f3db_p_mhz=41.369, f3db_n_mhz=43.053, pm_p_deg=65.123, fc_p_mhz=24.396, pm_n_deg=64.36, fc_n_mhz=24.549
-Not a sign-off. Schematic of albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
+block_ni fs_hot: iq_p=-0.0006976, iq_n=-0.00080547, base_p=0.8505, base_n=1.5486, top_p=1.5495, bottom_n=0.84958, gain_p=1.9972..6.0085, gain_n=1.9972..6.0086, f3db_p=4.2174e+07, f3db_n=4.3775e+07, fc_p=2.418e+07, phase_p=-116.71, fc_n=2.4392e+07, phase_n=-117.08, iq_p_ma=0.6976, iq_n_ma=0.80547, error_p_mv=0.5015, error_n_mv=-1.445, step_p_v=0.69896, step_n_v=0.69898, f3db_p_mhz=42.175, f3db_n_mhz=43.775, pm_p_deg=63.29, fc_p_mhz=24.18, pm_n_deg=62.916, fc_n_mhz=24.392
+Not a sign-off. Schematic of albis_ni_rnet; runs in build/signoff/albis_blocks.sim.block_ni/spec
 == exit 0
 ```
 
@@ -170,52 +170,52 @@ Not a sign-off. Schematic of albis_ni, albis_ni_rnet; runs in build/signoff/albi
 
 ```
 == ss_cold_bcs
-loop_fda ss_cold_bcs: fc_dm=2.5898e+07, phase_dm=-115.64, pm_dm_deg=64.361, fc_dm_mhz=25.898, fc_cm=6.7765e+06, phase_cm=-120.96, pm_cm_deg=59.044, fc_cm_mhz=6.7765
-row pm_fda, met on the schematic: 64.3612 deg (at least 50) at ss_cold_bcs
-row pm_cm, met on the schematic: 59.0437 deg (at least 50) at ss_cold_bcs
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
+loop_fda ss_cold_bcs: fc_dm=2.3125e+07, phase_dm=-122.7, pm_dm_deg=57.297, fc_dm_mhz=23.125, fc_cm=6.634e+06, phase_cm=-121.44, pm_cm_deg=58.565, fc_cm_mhz=6.634
+row pm_fda, met on the schematic: 57.2967 deg (at least 50) at ss_cold_bcs
+row pm_cm, met on the schematic: 58.5647 deg (at least 50) at ss_cold_bcs
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
 == exit 0
 == ff_cold
-loop_fda ff_cold: fc_dm=2.685e+07, phase_dm=-114.63, pm_dm_deg=65.367, fc_dm_mhz=26.85, fc_cm=6.9446e+06, phase_cm=-121.38, pm_cm_deg=58.624, fc_cm_mhz=6.9446
-row pm_fda, met on the schematic: 65.3669 deg (at least 50) at ff_cold
-row pm_cm, met on the schematic: 58.6243 deg (at least 50) at ff_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
+loop_fda ff_cold: fc_dm=2.3769e+07, phase_dm=-122.19, pm_dm_deg=57.809, fc_dm_mhz=23.769, fc_cm=6.7899e+06, phase_cm=-121.9, pm_cm_deg=58.102, fc_cm_mhz=6.7899
+row pm_fda, met on the schematic: 57.8095 deg (at least 50) at ff_cold
+row pm_cm, met on the schematic: 58.1023 deg (at least 50) at ff_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
 == exit 0
 == ff_cold_wcs
-loop_fda ff_cold_wcs: fc_dm=2.2842e+07, phase_dm=-104.63, pm_dm_deg=75.368, fc_dm_mhz=22.842, fc_cm=5.7503e+06, phase_cm=-116.09, pm_cm_deg=63.914, fc_cm_mhz=5.7503
-row pm_fda, met on the schematic: 75.3677 deg (at least 50) at ff_cold_wcs
-row pm_cm, met on the schematic: 63.9136 deg (at least 50) at ff_cold_wcs
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
+loop_fda ff_cold_wcs: fc_dm=2.0103e+07, phase_dm=-112.69, pm_dm_deg=67.314, fc_dm_mhz=20.103, fc_cm=5.636e+06, phase_cm=-116.7, pm_cm_deg=63.3, fc_cm_mhz=5.636
+row pm_fda, met on the schematic: 67.3141 deg (at least 50) at ff_cold_wcs
+row pm_cm, met on the schematic: 63.3 deg (at least 50) at ff_cold_wcs
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
 == exit 0
 == ff_hot_low
-loop_fda ff_hot_low: fc_dm=2.0854e+07, phase_dm=-115.15, pm_dm_deg=64.849, fc_dm_mhz=20.854, fc_cm=5.6988e+06, phase_cm=-120.85, pm_cm_deg=59.154, fc_cm_mhz=5.6988
-row pm_fda, met on the schematic: 64.8492 deg (at least 50) at ff_hot_low
-row pm_cm, met on the schematic: 59.1539 deg (at least 50) at ff_hot_low
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
+loop_fda ff_hot_low: fc_dm=1.8838e+07, phase_dm=-122.29, pm_dm_deg=57.712, fc_dm_mhz=18.838, fc_cm=5.5798e+06, phase_cm=-121.22, pm_cm_deg=58.777, fc_cm_mhz=5.5798
+row pm_fda, met on the schematic: 57.7123 deg (at least 50) at ff_hot_low
+row pm_cm, met on the schematic: 58.7769 deg (at least 50) at ff_hot_low
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
 == exit 0
 == sf_cold
-loop_fda sf_cold: fc_dm=2.2279e+07, phase_dm=-106.06, pm_dm_deg=73.941, fc_dm_mhz=22.279, fc_cm=5.7545e+06, phase_cm=-116.31, pm_cm_deg=63.69, fc_cm_mhz=5.7545
-row pm_fda, met on the schematic: 73.941 deg (at least 50) at sf_cold
-row pm_cm, met on the schematic: 63.69 deg (at least 50) at sf_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
+loop_fda sf_cold: fc_dm=1.9693e+07, phase_dm=-113.82, pm_dm_deg=66.178, fc_dm_mhz=19.693, fc_cm=5.6408e+06, phase_cm=-116.91, pm_cm_deg=63.088, fc_cm_mhz=5.6408
+row pm_fda, met on the schematic: 66.1783 deg (at least 50) at sf_cold
+row pm_cm, met on the schematic: 63.0884 deg (at least 50) at sf_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
 == exit 0
 == sf_hot
-loop_fda sf_hot: fc_dm=2.1082e+07, phase_dm=-115.17, pm_dm_deg=64.828, fc_dm_mhz=21.082, fc_cm=5.6322e+06, phase_cm=-120.33, pm_cm_deg=59.667, fc_cm_mhz=5.6322
-row pm_fda, met on the schematic: 64.8278 deg (at least 50) at sf_hot
-row pm_cm, met on the schematic: 59.6669 deg (at least 50) at sf_hot
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
+loop_fda sf_hot: fc_dm=1.9064e+07, phase_dm=-122.33, pm_dm_deg=57.667, fc_dm_mhz=19.064, fc_cm=5.5203e+06, phase_cm=-120.73, pm_cm_deg=59.274, fc_cm_mhz=5.5203
+row pm_fda, met on the schematic: 57.6668 deg (at least 50) at sf_hot
+row pm_cm, met on the schematic: 59.2736 deg (at least 50) at sf_hot
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
 == exit 0
 == fs_cold
-loop_fda fs_cold: fc_dm=2.2198e+07, phase_dm=-105.23, pm_dm_deg=74.773, fc_dm_mhz=22.198, fc_cm=5.6688e+06, phase_cm=-115.9, pm_cm_deg=64.1, fc_cm_mhz=5.6688
-row pm_fda, met on the schematic: 74.7726 deg (at least 50) at fs_cold
-row pm_cm, met on the schematic: 64.1002 deg (at least 50) at fs_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
+loop_fda fs_cold: fc_dm=1.9683e+07, phase_dm=-112.86, pm_dm_deg=67.137, fc_dm_mhz=19.683, fc_cm=5.5629e+06, phase_cm=-116.48, pm_cm_deg=63.52, fc_cm_mhz=5.5629
+row pm_fda, met on the schematic: 67.1371 deg (at least 50) at fs_cold
+row pm_cm, met on the schematic: 63.5202 deg (at least 50) at fs_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
 == exit 0
 == fs_hot
-loop_fda fs_hot: fc_dm=2.0975e+07, phase_dm=-114.28, pm_dm_deg=65.723, fc_dm_mhz=20.975, fc_cm=5.5414e+06, phase_cm=-119.75, pm_cm_deg=60.255, fc_cm_mhz=5.5414
-row pm_fda, met on the schematic: 65.7226 deg (at least 50) at fs_hot
-row pm_cm, met on the schematic: 60.2547 deg (at least 50) at fs_hot
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
+loop_fda fs_hot: fc_dm=1.9024e+07, phase_dm=-121.32, pm_dm_deg=58.677, fc_dm_mhz=19.024, fc_cm=5.4336e+06, phase_cm=-120.12, pm_cm_deg=59.885, fc_cm_mhz=5.4336
+row pm_fda, met on the schematic: 58.6772 deg (at least 50) at fs_hot
+row pm_cm, met on the schematic: 59.8846 deg (at least 50) at fs_hot
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_fda/spec
 == exit 0
 ```
 
@@ -223,52 +223,52 @@ Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, alb
 
 ```
 == ss_cold_bcs
-loop_ni ss_cold_bcs: fc_p=3.0453e+07, phase_p=-117.23, pm_p_deg=62.767, fc_p_mhz=30.453, fc_n=2.9766e+07, phase_n=-121.09, pm_n_deg=58.905, fc_n_mhz=29.766
-row pm_nip, met on the schematic: 62.7668 deg (at least 50) at ss_cold_bcs
-row pm_nin, met on the schematic: 58.9051 deg (at least 50) at ss_cold_bcs
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
+loop_ni ss_cold_bcs: fc_p=3.0298e+07, phase_p=-119.12, pm_p_deg=60.875, fc_p_mhz=30.298, fc_n=2.9874e+07, phase_n=-121.87, pm_n_deg=58.131, fc_n_mhz=29.874, pm_deg=58.131
+row pm_nip, met on the schematic: 60.875 deg (at least 50) at ss_cold_bcs
+row pm_nin, met on the schematic: 58.1311 deg (at least 50) at ss_cold_bcs
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
 == exit 0
 == ff_cold
-loop_ni ff_cold: fc_p=3.2234e+07, phase_p=-116.99, pm_p_deg=63.006, fc_p_mhz=32.234, fc_n=3.1865e+07, phase_n=-119.8, pm_n_deg=60.198, fc_n_mhz=31.865
-row pm_nip, met on the schematic: 63.0064 deg (at least 50) at ff_cold
-row pm_nin, met on the schematic: 60.1983 deg (at least 50) at ff_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
+loop_ni ff_cold: fc_p=3.2076e+07, phase_p=-118.81, pm_p_deg=61.194, fc_p_mhz=32.076, fc_n=3.1952e+07, phase_n=-120.6, pm_n_deg=59.401, fc_n_mhz=31.952, pm_deg=59.401
+row pm_nip, met on the schematic: 61.1944 deg (at least 50) at ff_cold
+row pm_nin, met on the schematic: 59.4007 deg (at least 50) at ff_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
 == exit 0
 == ff_cold_wcs
-loop_ni ff_cold_wcs: fc_p=2.7231e+07, phase_p=-109.32, pm_p_deg=70.684, fc_p_mhz=27.231, fc_n=2.6973e+07, phase_n=-111.51, pm_n_deg=68.49, fc_n_mhz=26.973
-row pm_nip, met on the schematic: 70.6838 deg (at least 50) at ff_cold_wcs
-row pm_nin, met on the schematic: 68.4902 deg (at least 50) at ff_cold_wcs
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
+loop_ni ff_cold_wcs: fc_p=2.717e+07, phase_p=-110.85, pm_p_deg=69.15, fc_p_mhz=27.17, fc_n=2.7091e+07, phase_n=-112.18, pm_n_deg=67.817, fc_n_mhz=27.091, pm_deg=67.817
+row pm_nip, met on the schematic: 69.15 deg (at least 50) at ff_cold_wcs
+row pm_nin, met on the schematic: 67.8169 deg (at least 50) at ff_cold_wcs
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
 == exit 0
 == ff_hot_low
-loop_ni ff_hot_low: fc_p=2.4934e+07, phase_p=-117.86, pm_p_deg=62.136, fc_p_mhz=24.934, fc_n=2.508e+07, phase_n=-118.76, pm_n_deg=61.244, fc_n_mhz=25.08
-row pm_nip, met on the schematic: 62.1361 deg (at least 50) at ff_hot_low
-row pm_nin, met on the schematic: 61.2441 deg (at least 50) at ff_hot_low
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
+loop_ni ff_hot_low: fc_p=2.4693e+07, phase_p=-119.82, pm_p_deg=60.184, fc_p_mhz=24.693, fc_n=2.4897e+07, phase_n=-120.3, pm_n_deg=59.697, fc_n_mhz=24.897, pm_deg=59.697
+row pm_nip, met on the schematic: 60.184 deg (at least 50) at ff_hot_low
+row pm_nin, met on the schematic: 59.6969 deg (at least 50) at ff_hot_low
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
 == exit 0
 == sf_cold
-loop_ni sf_cold: fc_p=2.6507e+07, phase_p=-110.32, pm_p_deg=69.683, fc_p_mhz=26.507, fc_n=2.6094e+07, phase_n=-113.22, pm_n_deg=66.776, fc_n_mhz=26.094
-row pm_nip, met on the schematic: 69.6834 deg (at least 50) at sf_cold
-row pm_nin, met on the schematic: 66.7757 deg (at least 50) at sf_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
+loop_ni sf_cold: fc_p=2.644e+07, phase_p=-111.91, pm_p_deg=68.088, fc_p_mhz=26.44, fc_n=2.6218e+07, phase_n=-113.87, pm_n_deg=66.129, fc_n_mhz=26.218, pm_deg=66.129
+row pm_nip, met on the schematic: 68.0882 deg (at least 50) at sf_cold
+row pm_nin, met on the schematic: 66.1287 deg (at least 50) at sf_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
 == exit 0
 == sf_hot
-loop_ni sf_hot: fc_p=2.4846e+07, phase_p=-117.81, pm_p_deg=62.186, fc_p_mhz=24.846, fc_n=2.505e+07, phase_n=-118.5, pm_n_deg=61.504, fc_n_mhz=25.05
-row pm_nip, met on the schematic: 62.1858 deg (at least 50) at sf_hot
-row pm_nin, met on the schematic: 61.5038 deg (at least 50) at sf_hot
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
+loop_ni sf_hot: fc_p=2.463e+07, phase_p=-119.78, pm_p_deg=60.22, fc_p_mhz=24.63, fc_n=2.4887e+07, phase_n=-120.08, pm_n_deg=59.916, fc_n_mhz=24.887, pm_deg=59.916
+row pm_nip, met on the schematic: 60.2198 deg (at least 50) at sf_hot
+row pm_nin, met on the schematic: 59.9165 deg (at least 50) at sf_hot
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
 == exit 0
 == fs_cold
-loop_ni fs_cold: fc_p=2.6013e+07, phase_p=-109.37, pm_p_deg=70.634, fc_p_mhz=26.013, fc_n=2.5571e+07, phase_n=-112.36, pm_n_deg=67.641, fc_n_mhz=25.571
-row pm_nip, met on the schematic: 70.6338 deg (at least 50) at fs_cold
-row pm_nin, met on the schematic: 67.6411 deg (at least 50) at fs_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
+loop_ni fs_cold: fc_p=2.5935e+07, phase_p=-110.95, pm_p_deg=69.049, fc_p_mhz=25.935, fc_n=2.5682e+07, phase_n=-112.98, pm_n_deg=67.016, fc_n_mhz=25.682, pm_deg=67.016
+row pm_nip, met on the schematic: 69.0492 deg (at least 50) at fs_cold
+row pm_nin, met on the schematic: 67.016 deg (at least 50) at fs_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
 == exit 0
 == fs_hot
-loop_ni fs_hot: fc_p=2.4414e+07, phase_p=-116.85, pm_p_deg=63.154, fc_p_mhz=24.414, fc_n=2.4565e+07, phase_n=-117.62, pm_n_deg=62.378, fc_n_mhz=24.565
-row pm_nip, met on the schematic: 63.1544 deg (at least 50) at fs_hot
-row pm_nin, met on the schematic: 62.3784 deg (at least 50) at fs_hot
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
+loop_ni fs_hot: fc_p=2.4198e+07, phase_p=-118.78, pm_p_deg=61.216, fc_p_mhz=24.198, fc_n=2.4407e+07, phase_n=-119.18, pm_n_deg=60.823, fc_n_mhz=24.407, pm_deg=60.823
+row pm_nip, met on the schematic: 61.2159 deg (at least 50) at fs_hot
+row pm_nin, met on the schematic: 60.8234 deg (at least 50) at fs_hot
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.loop_ni/spec
 == exit 0
 ```
 
@@ -276,60 +276,60 @@ Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, alb
 
 ```
 == ss_cold_bcs
-pulse ss_cold_bcs: power_w=0.0071922, power_mw=7.1922, vdiff_base=-0.69763, vdiff_max=-0.011369, vdiff_peak=0.68626, outp_base=0.85093, outn_base=1.5486
-row function_typ, met on the schematic: 0.6862633 V (at least 0.679, at most 0.721) at ss_cold_bcs
-row function, met on the schematic: 0.6862633 V (at least 0.679, at most 0.721) at ss_cold_bcs
-row power, met on the schematic: 7.192177 mW (at most 16) at ss_cold_bcs
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
+pulse ss_cold_bcs: power_w=0.0072255, power_mw=7.2255, vdiff_base=-0.69763, vdiff_max=-0.010894, vdiff_peak=0.68674, outp_base=0.8509, outn_base=1.5485
+row function_typ, met on the schematic: 0.6867379 V (at least 0.679, at most 0.721) at ss_cold_bcs
+row function, met on the schematic: 0.6867379 V (at least 0.679, at most 0.721) at ss_cold_bcs
+row power, met on the schematic: 7.225461 mW (at most 16) at ss_cold_bcs
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
 == exit 0
 == ff_cold
-pulse ff_cold: power_w=0.0090758, power_mw=9.0758, vdiff_base=-0.69764, vdiff_max=-0.011392, vdiff_peak=0.68624, outp_base=0.85079, outn_base=1.5484
-row function_typ, met on the schematic: 0.6862444 V (at least 0.679, at most 0.721) at ff_cold
-row function, met on the schematic: 0.6862444 V (at least 0.679, at most 0.721) at ff_cold
-row power, met on the schematic: 9.075844 mW (at most 16) at ff_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
+pulse ff_cold: power_w=0.0091296, power_mw=9.1296, vdiff_base=-0.69764, vdiff_max=-0.010919, vdiff_peak=0.68672, outp_base=0.85075, outn_base=1.5484
+row function_typ, met on the schematic: 0.6867172 V (at least 0.679, at most 0.721) at ff_cold
+row function, met on the schematic: 0.6867172 V (at least 0.679, at most 0.721) at ff_cold
+row power, met on the schematic: 9.129587 mW (at most 16) at ff_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
 == exit 0
 == ff_cold_wcs
-pulse ff_cold_wcs: power_w=0.0090522, power_mw=9.0522, vdiff_base=-0.69806, vdiff_max=0.0090443, vdiff_peak=0.70711, outp_base=0.85058, outn_base=1.5486
-row function_typ, met on the schematic: 0.7071062 V (at least 0.679, at most 0.721) at ff_cold_wcs
-row function, met on the schematic: 0.7071062 V (at least 0.679, at most 0.721) at ff_cold_wcs
-row power, met on the schematic: 9.052161 mW (at most 16) at ff_cold_wcs
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
+pulse ff_cold_wcs: power_w=0.0091061, power_mw=9.1061, vdiff_base=-0.69806, vdiff_max=0.0097569, vdiff_peak=0.70782, outp_base=0.85054, outn_base=1.5486
+row function_typ, met on the schematic: 0.7078185 V (at least 0.679, at most 0.721) at ff_cold_wcs
+row function, met on the schematic: 0.7078185 V (at least 0.679, at most 0.721) at ff_cold_wcs
+row power, met on the schematic: 9.106103 mW (at most 16) at ff_cold_wcs
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
 == exit 0
 == ff_hot_low
-pulse ff_hot_low: power_w=0.0075847, power_mw=7.5847, vdiff_base=-0.69767, vdiff_max=-0.0091932, vdiff_peak=0.68848, outp_base=0.85078, outn_base=1.5484
-row function_typ, met on the schematic: 0.6884773 V (at least 0.679, at most 0.721) at ff_hot_low
-row function, met on the schematic: 0.6884773 V (at least 0.679, at most 0.721) at ff_hot_low
-row power, met on the schematic: 7.584725 mW (at most 16) at ff_hot_low
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
+pulse ff_hot_low: power_w=0.0075782, power_mw=7.5782, vdiff_base=-0.69766, vdiff_max=-0.0085016, vdiff_peak=0.68916, outp_base=0.85072, outn_base=1.5484
+row function_typ, met on the schematic: 0.6891629 V (at least 0.679, at most 0.721) at ff_hot_low
+row function, met on the schematic: 0.6891629 V (at least 0.679, at most 0.721) at ff_hot_low
+row power, met on the schematic: 7.578195 mW (at most 16) at ff_hot_low
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
 == exit 0
 == sf_cold
-pulse sf_cold: power_w=0.0072357, power_mw=7.2358, vdiff_base=-0.69806, vdiff_max=0.0091207, vdiff_peak=0.70718, outp_base=0.8507, outn_base=1.5488
-row function_typ, met on the schematic: 0.7071799 V (at least 0.679, at most 0.721) at sf_cold
-row function, met on the schematic: 0.7071799 V (at least 0.679, at most 0.721) at sf_cold
-row power, met on the schematic: 7.23575 mW (at most 16) at sf_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
+pulse sf_cold: power_w=0.0072699, power_mw=7.2699, vdiff_base=-0.69806, vdiff_max=0.0098472, vdiff_peak=0.70791, outp_base=0.85068, outn_base=1.5487
+row function_typ, met on the schematic: 0.7079058 V (at least 0.679, at most 0.721) at sf_cold
+row function, met on the schematic: 0.7079058 V (at least 0.679, at most 0.721) at sf_cold
+row power, met on the schematic: 7.269892 mW (at most 16) at sf_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
 == exit 0
 == sf_hot
-pulse sf_hot: power_w=0.0092532, power_mw=9.2532, vdiff_base=-0.69768, vdiff_max=-0.0092072, vdiff_peak=0.68847, outp_base=0.85073, outn_base=1.5484
-row function_typ, met on the schematic: 0.6884716 V (at least 0.679, at most 0.721) at sf_hot
-row function, met on the schematic: 0.6884716 V (at least 0.679, at most 0.721) at sf_hot
-row power, met on the schematic: 9.253243 mW (at most 16) at sf_hot
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
+pulse sf_hot: power_w=0.0092429, power_mw=9.2429, vdiff_base=-0.69768, vdiff_max=-0.0085317, vdiff_peak=0.68914, outp_base=0.85067, outn_base=1.5483
+row function_typ, met on the schematic: 0.6891434 V (at least 0.679, at most 0.721) at sf_hot
+row function, met on the schematic: 0.6891434 V (at least 0.679, at most 0.721) at sf_hot
+row power, met on the schematic: 9.242875 mW (at most 16) at sf_hot
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
 == exit 0
 == fs_cold
-pulse fs_cold: power_w=0.0072434, power_mw=7.2434, vdiff_base=-0.69806, vdiff_max=0.0090217, vdiff_peak=0.70708, outp_base=0.85069, outn_base=1.5487
-row function_typ, met on the schematic: 0.7070796 V (at least 0.679, at most 0.721) at fs_cold
-row function, met on the schematic: 0.7070796 V (at least 0.679, at most 0.721) at fs_cold
-row power, met on the schematic: 7.243421 mW (at most 16) at fs_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
+pulse fs_cold: power_w=0.0072811, power_mw=7.2811, vdiff_base=-0.69806, vdiff_max=0.0097344, vdiff_peak=0.70779, outp_base=0.85066, outn_base=1.5487
+row function_typ, met on the schematic: 0.7077916 V (at least 0.679, at most 0.721) at fs_cold
+row function, met on the schematic: 0.7077916 V (at least 0.679, at most 0.721) at fs_cold
+row power, met on the schematic: 7.281106 mW (at most 16) at fs_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
 == exit 0
 == fs_hot
-pulse fs_hot: power_w=0.0092684, power_mw=9.2684, vdiff_base=-0.69768, vdiff_max=-0.0092862, vdiff_peak=0.68839, outp_base=0.85071, outn_base=1.5484
-row function_typ, met on the schematic: 0.6883898 V (at least 0.679, at most 0.721) at fs_hot
-row function, met on the schematic: 0.6883898 V (at least 0.679, at most 0.721) at fs_hot
-row power, met on the schematic: 9.268408 mW (at most 16) at fs_hot
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
+pulse fs_hot: power_w=0.0092613, power_mw=9.2613, vdiff_base=-0.69767, vdiff_max=-0.008625, vdiff_peak=0.68905, outp_base=0.85065, outn_base=1.5483
+row function_typ, met on the schematic: 0.6890466 V (at least 0.679, at most 0.721) at fs_hot
+row function, met on the schematic: 0.6890466 V (at least 0.679, at most 0.721) at fs_hot
+row power, met on the schematic: 9.261282 mW (at most 16) at fs_hot
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.pulse/spec
 == exit 0
 ```
 
@@ -337,51 +337,51 @@ Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, alb
 
 ```
 == ss_cold_bcs
-startup ss_cold_bcs: vdd_ramp=3, vdd_settled_v=3, settle_ramp_us=9.6281, held=1.0018e-06, released=1.6982e-06, held_outp=2.8963, held_outn=2.9042, vdd_high=3, settle_high_us=0.86989, release_us=0.17356, vdd_overload=3, settle_overload_us=0.79019, settle_us=0.79019..9.6281
-row startup, met on the schematic: 9.62811 us (at most 20) at ss_cold_bcs; 3 values from 0.79019 to 9.6281
-row release, met on the schematic: 0.1735632 us (at most 1.5) at ss_cold_bcs
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
+startup ss_cold_bcs: vdd_ramp=3, vdd_settled_v=3..3, settle_ramp_us=9.6347, held=1.0018e-06, released=1.6982e-06, held_outp=2.8963, held_outn=2.9043, vdd_high=3, settle_high_us=0.88304, release_us=0.18671, vdd_overload=3, settle_overload_us=0.79015, settle_us=0.79015..9.6347
+row startup, met on the schematic: 9.63473 us (at most 20) at ss_cold_bcs; 3 values from 0.79015 to 9.6347
+row release, met on the schematic: 0.186706 us (at most 1.5) at ss_cold_bcs
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
 == exit 0
 == ff_cold
-startup ff_cold: vdd_ramp=3.6, vdd_settled_v=3.6, settle_ramp_us=10.332, held=1.0018e-06, released=1.6982e-06, held_outp=3.4931, held_outn=3.493, vdd_high=3.6, settle_high_us=0.88406, release_us=0.18772, vdd_overload=3.6, settle_overload_us=0.78899, settle_us=0.78899..10.332
-row startup, met on the schematic: 10.3325 us (at most 20) at ff_cold; 3 values from 0.78899 to 10.332
-row release, met on the schematic: 0.1877158 us (at most 1.5) at ff_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
+startup ff_cold: vdd_ramp=3.6, vdd_settled_v=3.6, settle_ramp_us=7.6079, held=1.0018e-06, released=1.6982e-06, held_outp=3.4932, held_outn=3.4931, vdd_high=3.6, settle_high_us=0.8851, release_us=0.18877, vdd_overload=3.6, settle_overload_us=0.79011, settle_us=0.79012..7.6079
+row startup, met on the schematic: 7.60787 us (at most 20) at ff_cold; 3 values from 0.79012 to 7.6079
+row release, met on the schematic: 0.1887696 us (at most 1.5) at ff_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
 == exit 0
 == ff_cold_wcs
-startup ff_cold_wcs: vdd_ramp=3.6, vdd_settled_v=3.6, settle_ramp_us=7.5945, held=1.0018e-06, released=1.6982e-06, held_outp=3.4931, held_outn=3.493, vdd_high=3.6, settle_high_us=0.91379, release_us=0.21745, vdd_overload=3.6, settle_overload_us=0.79392, settle_us=0.79392..7.5945
-row startup, met on the schematic: 7.59453 us (at most 20) at ff_cold_wcs; 3 values from 0.79392 to 7.5945
-row release, met on the schematic: 0.2174517 us (at most 1.5) at ff_cold_wcs
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
+startup ff_cold_wcs: vdd_ramp=3.6, vdd_settled_v=3.6, settle_ramp_us=7.6364, held=1.0018e-06, released=1.6982e-06, held_outp=3.4932, held_outn=3.4931, vdd_high=3.6, settle_high_us=0.9019, release_us=0.20557, vdd_overload=3.6, settle_overload_us=0.79406, settle_us=0.79406..7.6364
+row startup, met on the schematic: 7.63639 us (at most 20) at ff_cold_wcs; 3 values from 0.79406 to 7.6364
+row release, met on the schematic: 0.2055743 us (at most 1.5) at ff_cold_wcs
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
 == exit 0
 == ff_hot_low
-startup ff_hot_low: vdd_ramp=3, vdd_settled_v=3, settle_ramp_us=12.303, held=1.0018e-06, released=1.6982e-06, held_outp=2.9134, held_outn=2.9133, vdd_high=3, settle_high_us=0.91116, release_us=0.21483, vdd_overload=3, settle_overload_us=0.79532, settle_us=0.79532..12.303
-row startup, met on the schematic: 12.3025 us (at most 20) at ff_hot_low; 3 values from 0.79532 to 12.303
-row release, met on the schematic: 0.2148281 us (at most 1.5) at ff_hot_low
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
+startup ff_hot_low: vdd_ramp=3, vdd_settled_v=3, settle_ramp_us=12.342, held=1.0018e-06, released=1.6982e-06, held_outp=2.9134, held_outn=2.9133, vdd_high=3, settle_high_us=0.92789, release_us=0.23156, vdd_overload=3, settle_overload_us=0.79528, settle_us=0.79528..12.342
+row startup, met on the schematic: 12.3425 us (at most 20) at ff_hot_low; 3 values from 0.79528 to 12.342
+row release, met on the schematic: 0.2315575 us (at most 1.5) at ff_hot_low
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
 == exit 0
 == sf_cold
-startup sf_cold: vdd_ramp=3, vdd_settled_v=3..3, settle_ramp_us=9.5881, held=1.0018e-06, released=1.6982e-06, held_outp=2.9053, held_outn=2.9052, vdd_high=3, settle_high_us=0.83462, release_us=0.13828, vdd_overload=3, settle_overload_us=0.79406, settle_us=0.79406..9.5881
-row startup, met on the schematic: 9.58813 us (at most 20) at sf_cold; 3 values from 0.79406 to 9.5881
-row release, met on the schematic: 0.1382847 us (at most 1.5) at sf_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
+startup sf_cold: vdd_ramp=3, vdd_settled_v=3, settle_ramp_us=9.607, held=1.0018e-06, released=1.6982e-06, held_outp=2.9054, held_outn=2.9053, vdd_high=3, settle_high_us=0.84174, release_us=0.14541, vdd_overload=3, settle_overload_us=0.79404, settle_us=0.79404..9.607
+row startup, met on the schematic: 9.60699 us (at most 20) at sf_cold; 3 values from 0.79404 to 9.607
+row release, met on the schematic: 0.1454129 us (at most 1.5) at sf_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
 == exit 0
 == sf_hot
-startup sf_hot: vdd_ramp=3.6, vdd_settled_v=3.6, settle_ramp_us=11.443, held=1.0018e-06, released=1.6982e-06, held_outp=3.5091, held_outn=3.509, vdd_high=3.6, settle_high_us=0.90266, release_us=0.20634, vdd_overload=3.6, settle_overload_us=0.79531, settle_us=0.79531..11.443
-row startup, met on the schematic: 11.4425 us (at most 20) at sf_hot; 3 values from 0.79531 to 11.443
-row release, met on the schematic: 0.2063377 us (at most 1.5) at sf_hot
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
+startup sf_hot: vdd_ramp=3.6, vdd_settled_v=3.6, settle_ramp_us=11.477, held=1.0018e-06, released=1.6982e-06, held_outp=3.509, held_outn=3.509, vdd_high=3.6, settle_high_us=0.93019, release_us=0.23386, vdd_overload=3.6, settle_overload_us=0.79527, settle_us=0.79527..11.477
+row startup, met on the schematic: 11.4775 us (at most 20) at sf_hot; 3 values from 0.79527 to 11.477
+row release, met on the schematic: 0.2338632 us (at most 1.5) at sf_hot
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
 == exit 0
 == fs_cold
-startup fs_cold: vdd_ramp=3, vdd_settled_v=3, settle_ramp_us=9.5891, held=1.0018e-06, released=1.6982e-06, held_outp=2.8951, held_outn=2.9007, vdd_high=3, settle_high_us=0.83213, release_us=0.13578, vdd_overload=3, settle_overload_us=0.79505, settle_us=0.79505..9.5891
-row startup, met on the schematic: 9.58906 us (at most 20) at fs_cold; 3 values from 0.79505 to 9.5891
-row release, met on the schematic: 0.1357794 us (at most 1.5) at fs_cold
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
+startup fs_cold: vdd_ramp=3, vdd_settled_v=3, settle_ramp_us=9.6057, held=1.0018e-06, released=1.6982e-06, held_outp=2.8953, held_outn=2.9009, vdd_high=3, settle_high_us=0.83934, release_us=0.14301, vdd_overload=3, settle_overload_us=0.79694, settle_us=0.79694..9.6057
+row startup, met on the schematic: 9.60567 us (at most 20) at fs_cold; 3 values from 0.79694 to 9.6057
+row release, met on the schematic: 0.1430059 us (at most 1.5) at fs_cold
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
 == exit 0
 == fs_hot
-startup fs_hot: vdd_ramp=3.6, vdd_settled_v=3.6, settle_ramp_us=11.207, held=1.0018e-06, released=1.6982e-06, held_outp=3.5063, held_outn=3.5062, vdd_high=3.6, settle_high_us=0.91114, release_us=0.21482, vdd_overload=3.6, settle_overload_us=0.79267, settle_us=0.79267..11.207
-row startup, met on the schematic: 11.2075 us (at most 20) at fs_hot; 3 values from 0.79267 to 11.207
-row release, met on the schematic: 0.2148156 us (at most 1.5) at fs_hot
-Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
+startup fs_hot: vdd_ramp=3.6, vdd_settled_v=3.6, settle_ramp_us=11.283, held=1.0018e-06, released=1.6982e-06, held_outp=3.5063, held_outn=3.5062, vdd_high=3.6, settle_high_us=0.93997, release_us=0.24364, vdd_overload=3.6, settle_overload_us=0.79434, settle_us=0.79434..11.283
+row startup, met on the schematic: 11.2825 us (at most 20) at fs_hot; 3 values from 0.79434 to 11.283
+row release, met on the schematic: 0.243641 us (at most 1.5) at fs_hot
+Not a sign-off. Schematic of albis_bias_ref, albis_bias_out, albis_fda_rnet, albis_ni_rnet; runs in build/signoff/albis_blocks.sim.startup/spec
 == exit 0
 ```

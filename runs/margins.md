@@ -1,6 +1,6 @@
 # Phase margins and extraction
 
-Made by `make margins` on 2026-12-22, commit 19a6a79 with uncommitted changes, with `signoff sim signoff/albis.toml loop_fda loop_ni` on three netlists of albis_fda and albis_ni: their schematics (`--schematic`), signoff's extraction, which sets pre_layout=0 on every finger (`-D fda_own= -D ni_own=`), and the project's extraction, signoff's netlist with each device's fingers merged and pre_layout=1, which every row simulates. The other blocks are schematics in all three. Margins in deg.
+Made by `make margins` on 2026-12-22, commit 29bd00e, with `signoff sim signoff/albis.toml loop_fda loop_ni` on three netlists of albis_fda and albis_ni: their schematics (`--schematic`), signoff's extraction, which sets pre_layout=0 on every finger (`-D fda_own= -D ni_own=`), and the project's extraction, signoff's netlist with each device's fingers merged and pre_layout=1, which every row simulates. The other blocks are schematics in all three. Margins in deg.
 
 | Row | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
