@@ -56,6 +56,25 @@ proc layout::paint_later {} {
     set vias {}
 }
 
+# Fields after the name of one entry of a flat table of entries of the given width
+proc layout::lookup {table width name} {
+    for {set i 0} {$i < [llength $table]} {incr i $width} {
+        if {[lindex $table $i] eq $name} {
+            return [lrange $table [expr {$i + 1}] [expr {$i + $width - 1}]]
+        }
+    }
+    error "no entry $name"
+}
+
+# Label every pin of a dict of nets to points as a Metal3 pad
+proc layout::label_pins {pins ports} {
+    dict for {net points} $pins {
+        foreach point $points {
+            pad $net {*}$point $ports
+        }
+    }
+}
+
 # Load a cell and empty it
 proc layout::clear {cell} {
     load $cell -force

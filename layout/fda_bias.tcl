@@ -142,12 +142,7 @@ interp alias {} fda_bias::paint_vias {} layout::paint_later
 
 proc fda_bias::device {name} {
     variable devices
-    foreach {inst type x y w l nf side} $devices {
-        if {$inst eq $name} {
-            return [list $type $x $y $w $l $nf $side]
-        }
-    }
-    error "no device $name"
+    return [layout::lookup $devices 8 $name]
 }
 
 proc fda_bias::pitch {name} {
@@ -196,11 +191,6 @@ proc fda_bias::ring {x1 y1 x2 y2 diff contact} {
     layout::ring $x1 $y1 $x2 $y2 $band $diff $contact
 }
 
-# Labelled Metal3 pad made a port
-proc fda_bias::pin {net x y} {
-    variable ports
-    layout::pad $net $x $y $ports
-}
 
 proc fda_bias::pins_raw {} {
     set vdd {}
@@ -441,11 +431,7 @@ proc draw_fda_bias {} {
         paint_vias
 
         # Label the ports
-        dict for {net points} [pins_raw] {
-            foreach point $points {
-                pin $net {*}$point
-            }
-        }
+        layout::label_pins [pins_raw] $ports
         box values 0 0 0 0
     }
 }

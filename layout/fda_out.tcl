@@ -122,12 +122,7 @@ proc fda_out::place {inst generator x y args} {
 
 proc fda_out::device {name} {
     variable devices
-    foreach {inst type nf w l x y} $devices {
-        if {$inst eq $name} {
-            return [list $type $nf $w $l $x $y]
-        }
-    }
-    error "no device $name"
+    return [layout::lookup $devices 7 $name]
 }
 
 # Centre of source/drain strip k (even strips are drains)

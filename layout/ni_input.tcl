@@ -64,12 +64,7 @@ interp alias {} ni_input::via {} layout::later
 
 proc ni_input::row {name} {
     variable rows
-    foreach {row x y w l nf side} $rows {
-        if {$row eq $name} {
-            return [list $x $y $w $l $nf $side]
-        }
-    }
-    error "no row $name"
+    return [layout::lookup $rows 7 $name]
 }
 
 proc ni_input::riser_x {name} {
@@ -377,11 +372,7 @@ proc draw_ni_input {} {
         layout::paint_later
 
         # Label the ports
-        dict for {net points} [pins_raw] {
-            foreach point $points {
-                layout::pad $net {*}$point $ports
-            }
-        }
+        layout::label_pins [pins_raw] $ports
         box values 0 0 0 0
     }
 }

@@ -349,11 +349,7 @@ proc draw_ni_nmos {} {
         layout::paint_later
 
         # Label the ports
-        dict for {net points} [pins_raw] {
-            foreach point $points {
-                layout::pad $net {*}$point $ports
-            }
-        }
+        layout::label_pins [pins_raw] $ports
         box values 0 0 0 0
     }
 }

@@ -103,12 +103,7 @@ interp alias {} ni_pmos::via {} layout::later
 
 proc ni_pmos::device {name} {
     variable devices
-    foreach {inst x y w l nf side} $devices {
-        if {$inst eq $name} {
-            return [list $x $y $w $l $nf $side]
-        }
-    }
-    error "no device $name"
+    return [layout::lookup $devices 7 $name]
 }
 
 proc ni_pmos::strip_x {name k} {
@@ -290,11 +285,7 @@ proc draw_ni_pmos {} {
         layout::paint_later
 
         # Label the ports
-        dict for {net points} [pins_raw] {
-            foreach point $points {
-                layout::pad $net {*}$point $ports
-            }
-        }
+        layout::label_pins [pins_raw] $ports
         box values 0 0 0 0
     }
 }
