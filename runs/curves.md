@@ -1,6 +1,6 @@
 # Curves
 
-Made by `make curves` on 2026-12-22, commit 29bd00e with uncommitted changes, with `signoff sim signoff/albis.toml BENCH --corner tt` for the pulse bench at three amplitudes and for the ac and noise benches, on the netlists that signoff/albis.toml simulates (the project's extraction of albis_fda and albis_ni, the schematics elsewhere). The plots are doc/pulse_response.png, doc/frequency_response.png and doc/noise_density.png.
+Made by `make curves` on 2026-12-22, commit 5a1acc0, with `signoff sim signoff/albis.toml BENCH --corner tt` for the pulse bench at three amplitudes and for the ac and noise benches, on the netlists that signoff/albis.toml simulates (the project's extraction of albis_fda and albis_ni, the schematics elsewhere). The plots are doc/pulse_response.png, doc/frequency_response.png and doc/noise_density.png.
 
 | Figure | Value |
 |---|---|

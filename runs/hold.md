@@ -1,6 +1,6 @@
 # Recovery after a hold at VDD
 
-Made by `make hold` on 2026-12-22, commit 29bd00e with uncommitted changes, on the netlists that signoff/albis.toml simulates (the project's extraction of the drawn albis_fda and albis_ni, the schematics elsewhere). Both outputs and both FDA outputs were held at VDD from 1 us for the time given, then released over 100 ns. Each figure is the larger baseline error of OUTP and OUTN 1 us after the release, against the pins' set values, over 30 fixed-seed mismatch samples.
+Made by `make hold` on 2026-12-22, commit 5a1acc0, on the netlists that signoff/albis.toml simulates (the project's extraction of the drawn albis_fda and albis_ni, the schematics elsewhere). Both outputs and both FDA outputs were held at VDD from 1 us for the time given, then released over 100 ns. Each figure is the larger baseline error of OUTP and OUTN 1 us after the release, against the pins' set values, over 30 fixed-seed mismatch samples.
 
 | Corner | Hold | Samples | Largest error (mV) | Mean of the larger error (mV) | Largest error before the hold (mV) |
 |---|---|---|---|---|---|

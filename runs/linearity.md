@@ -1,6 +1,6 @@
 # Linearity and pile-up of the behavioural model
 
-Made by `make linearity` on 2026-12-22, commit 29bd00e with uncommitted changes. It took 5 min 34 s. For tt and ss_cold, the target fits the behavioural model (model/albis.va) to the transistors with `signoff sim signoff/albis.toml model --corner CORNER`, runs the transistors' INL testbench with `signoff sim signoff/albis.toml inl --corner CORNER`, and then runs `python -m albis.linearity build/linearity --corners tt ss_cold`.
+Made by `make linearity` on 2026-12-22, commit 5a1acc0. It took 5 min 11 s. For tt and ss_cold, the target fits the behavioural model (model/albis.va) to the transistors with `signoff sim signoff/albis.toml model --corner CORNER`, runs the transistors' INL testbench with `signoff sim signoff/albis.toml inl --corner CORNER`, and then runs `python -m albis.linearity build/linearity --corners tt ss_cold`.
 
 The model is simulated on the converter's fixture (front end through 1 kOhm, reference pins through 10 Ohm, link loads) with CR-RC4 pulses of 250 ns peaking on the 1.2 V front-end level. A peak is the height of OUTP - OUTN above its level just before the pulse, and each input amplitude is the peak of the source pulse. INL is the largest deviation from the least-squares line, in % of 1.4 V. The sweep holds 141 pulses 2.5 us apart. The eight amplitudes are those of benches/inl.sp, and the model is driven there by the same stimulus as the transistors.
 
