@@ -156,7 +156,7 @@ def write(args):
         raise ValueError("runs/corners.md does not hold the last sign-off run's table: run make corners")
     run = f"`signoff run {args.config}`, {corners_stamp[corners_stamp.index(' on ') + 4:]} (runs/corners.md)"
     records = {name: record(args.runs / f"{name}.md", table=name != "crossings") for name in
-               ("mismatch", "hold", "crossings", "linearity", "quad_mismatch", "crosstalk", "curves")}
+               ("mismatch", "hold", "crossings", "linearity", "quad_mismatch", "crosstalk", "curves", "margins")}
 
     def stamp(name):
         text = records[name][0]
@@ -238,6 +238,12 @@ def write(args):
         "Stretch rows are printed and gate nothing. Each block's testbench and the converter's were also run at eight "
         "crossings of process, supply, temperature and passives, such as slow and cold with best-case passives and fast "
         f"and hot at the low supply. runs/crossings.md holds what each printed there ({stamp('crossings')}).",
+        "",
+        "The phase margins depend on the gate capacitance that the extracted netlist carries. They were run on the "
+        "schematics, on signoff's extraction (pre_layout=0 on every finger, which leaves out the gate-to-contact "
+        f"coupling) and on the project's extraction that the rows use ({stamp('margins')}, runs/margins.md):",
+        "",
+        *markdown(records["margins"][1][0]),
         "",
         "## Curves",
         "",

@@ -41,54 +41,71 @@ INREF, VBLP and VBLN are reference inputs that carry signal current, like the re
 
 ## Specification
 
-Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from `signoff run signoff/albis.toml`, 2026-12-22, commit 8ab407d (runs/corners.md), which ended OPEN. The amplifier core albis_fda is simulated from its extracted layout (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads. The model row compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean plus 3 sigma of 30 fixed-seed mismatch samples.
+Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from `signoff run signoff/albis.toml`, 2026-12-22, commit 29bd00e (runs/corners.md), which ended PASS. The amplifier core albis_fda and both non-inverting stages albis_ni are simulated from the project's extraction of their layouts (Magic's wiring capacitance with the kit's pre-layout gate capacitance) and the other blocks from their schematics with estimated wire loads. The model row compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean plus 3 sigma of 30 fixed-seed mismatch samples.
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Differential output step for a 0.35 V, 250 ns peaking pulse, typical corner | function_typ | at least 0.679, at most 0.721 V | 0.69852 V | tt | transistors, extracted albis_fda | met |
-| Differential output step for a 0.35 V, 250 ns peaking pulse | function | at least 0.679, at most 0.721 V | 0.68845 V | ff_hot | transistors, extracted albis_fda | met |
-| INL of peak output against input amplitude, 0 to 0.7 V at eight amplitudes, of 1.4 V full scale | inl | at most 0.5 % | 0.004273 % | ss_hot | transistors, extracted albis_fda | met |
-| INL, stretch goal | inl_stretch | at most 0.1 % | 0.004273 % | ss_hot | transistors, extracted albis_fda | met (stretch) |
-| Differential gain at 100 kHz from the front end's source voltage, 2.00 within 3% | gain | at least 1.94, at most 2.06 | 1.9669 | ff_hot | transistors, extracted albis_fda | met |
-| -3 dB bandwidth, IN to OUTP - OUTN | bandwidth | at least 8 MHz | 16.724 MHz | ss_hot | transistors, extracted albis_fda | met |
-| Differential output noise from 10 kHz to 10 MHz, from .noise | noise | at most 250 uV | 175.84 uV | ss_hot | transistors, extracted albis_fda | met |
-| Differential output noise, stretch goal | noise_stretch | at most 150 uV | 175.84 uV | ss_hot | transistors, extracted albis_fda | missed (stretch) |
-| Phase margin of the fully differential amplifier, differential loop | pm_fda | at least 50 deg | 65.27 deg | ff_hot | transistors, extracted albis_fda | met |
-| Phase margin of the common-mode loop | pm_cm | at least 50 deg | 59.449 deg | ff_hot | transistors, extracted albis_fda | met |
-| Phase margin of the non-inverting stage on OUTP | pm_nip | at least 50 deg | 62.535 deg | ff_hot | transistors, extracted albis_fda | met |
-| Phase margin of the non-inverting stage on OUTN | pm_nin | at least 50 deg | 61.903 deg | ff_hot | transistors, extracted albis_fda | met |
-| OUTP baseline against VBLP, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_p | at least -30, at most 30 mV | 12.92 mV | ff_hot, 3sigma of 30 samples | transistors, extracted albis_fda | met |
-| OUTN baseline against VBLN, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_n | at least -30, at most 30 mV | -13.114 mV | ff_hot, 3sigma of 30 samples | transistors, extracted albis_fda | met |
-| Supply power, quiescent | power | at most 16 mW | 8.2598 mW | tt | transistors, extracted albis_fda | met |
-| Time until both outputs stay within 30 mV of their set baselines: after a 10 us supply ramp, from outputs started at VDD, and after a pulse of twice full scale | startup | at most 20 us | 13.453 us | ss_hot | transistors, extracted albis_fda | met |
-| Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.20154 % | ff_hot | model against the extracted transistors | met |
-| Time from the release of outputs held at VDD for 0.5 us until both outputs stay within 30 mV of their set baselines | release | at most 1.5 us | 0.21268 us | ff_hot | transistors, extracted albis_fda | met |
+| Differential output step for a 0.35 V, 250 ns peaking pulse, typical corner | function_typ | at least 0.679, at most 0.721 V | 0.69922 V | tt | transistors, extracted albis_fda and albis_ni | met |
+| Differential output step for a 0.35 V, 250 ns peaking pulse | function | at least 0.679, at most 0.721 V | 0.68912 V | ff_hot | transistors, extracted albis_fda and albis_ni | met |
+| INL of peak output against input amplitude, 0 to 0.7 V at eight amplitudes, of 1.4 V full scale | inl | at most 0.5 % | 0.0044288 % | ss_hot | transistors, extracted albis_fda and albis_ni | met |
+| INL, stretch goal | inl_stretch | at most 0.1 % | 0.0044288 % | ss_hot | transistors, extracted albis_fda and albis_ni | met (stretch) |
+| Differential gain at 100 kHz from the front end's source voltage, 2.00 within 3% | gain | at least 1.94, at most 2.06 | 1.9669 | ff_hot | transistors, extracted albis_fda and albis_ni | met |
+| -3 dB bandwidth, IN to OUTP - OUTN | bandwidth | at least 8 MHz | 17.598 MHz | ss_hot | transistors, extracted albis_fda and albis_ni | met |
+| Differential output noise from 10 kHz to 10 MHz, from .noise | noise | at most 250 uV | 181.72 uV | ss_hot | transistors, extracted albis_fda and albis_ni | met |
+| Differential output noise, stretch goal | noise_stretch | at most 150 uV | 181.72 uV | ss_hot | transistors, extracted albis_fda and albis_ni | missed (stretch) |
+| Phase margin of the fully differential amplifier, differential loop | pm_fda | at least 50 deg | 57.994 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
+| Phase margin of the common-mode loop | pm_cm | at least 50 deg | 59.053 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
+| Phase margin of the non-inverting stage on OUTP | pm_nip | at least 50 deg | 60.598 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
+| Phase margin of the non-inverting stage on OUTN | pm_nin | at least 50 deg | 60.356 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
+| OUTP baseline against VBLP, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_p | at least -30, at most 30 mV | 13.095 mV | ff_hot, 3sigma of 30 samples | transistors, extracted albis_fda and albis_ni | met |
+| OUTN baseline against VBLN, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_n | at least -30, at most 30 mV | -14.513 mV | ff_hot, 3sigma of 30 samples | transistors, extracted albis_fda and albis_ni | met |
+| Supply power, quiescent | power | at most 16 mW | 8.2788 mW | tt | transistors, extracted albis_fda and albis_ni | met |
+| Time until both outputs stay within 30 mV of their set baselines: after a 10 us supply ramp, from outputs started at VDD, and after a pulse of twice full scale | startup | at most 20 us | 13.898 us | ss_hot | transistors, extracted albis_fda and albis_ni | met |
+| Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.18345 % | ff_hot | model against the extracted transistors | met |
+| Time from the release of outputs held at VDD for 0.5 us until both outputs stay within 30 mV of their set baselines | release | at most 1.5 us | 0.27214 us | ss_hot | transistors, extracted albis_fda and albis_ni | met |
 
-Stretch rows are printed and gate nothing. Each block's testbench and the converter's were also run at eight crossings of process, supply, temperature and passives, such as slow and cold with best-case passives and fast and hot at the low supply. runs/crossings.md holds what each printed there (`make crossings` on 2026-12-22, commit 97cbdd4).
+Stretch rows are printed and gate nothing. Each block's testbench and the converter's were also run at eight crossings of process, supply, temperature and passives, such as slow and cold with best-case passives and fast and hot at the low supply. runs/crossings.md holds what each printed there (`make crossings` on 2026-12-22, commit 81e2dfa).
+
+The phase margins depend on the gate capacitance that the extracted netlist carries. They were run on the schematics, on signoff's extraction (pre_layout=0 on every finger, which leaves out the gate-to-contact coupling) and on the project's extraction that the rows use (`make margins` on 2026-12-22, commit 29bd00e, runs/margins.md):
+
+| Row | Netlist | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| pm_fda | schematics | 65.9 | 70.2 | 69.2 | 61.5 |
+| pm_fda | signoff's extraction | 69.8 | 74.1 | 72.8 | 65.4 |
+| pm_fda | project's extraction | 62.4 | 66.6 | 65.8 | 58.0 |
+| pm_cm | schematics | 63.6 | 65.5 | 65.9 | 61.0 |
+| pm_cm | signoff's extraction | 62.2 | 64.2 | 64.6 | 59.4 |
+| pm_cm | project's extraction | 61.7 | 63.7 | 64.2 | 59.1 |
+| pm_nip | schematics | 67.5 | 71.2 | 69.8 | 63.4 |
+| pm_nip | signoff's extraction | 69.1 | 72.8 | 71.1 | 65.1 |
+| pm_nip | project's extraction | 64.8 | 68.5 | 67.3 | 60.6 |
+| pm_nin | schematics | 66.6 | 68.9 | 69.3 | 63.2 |
+| pm_nin | signoff's extraction | 68.4 | 70.7 | 70.7 | 65.0 |
+| pm_nin | project's extraction | 63.9 | 66.3 | 66.9 | 60.4 |
 
 ## Curves
 
-The curves come from `make curves` on 2026-12-21, commit 459586d (runs/curves.md), at tt with the extracted albis_fda.
+The curves come from `make curves` on 2026-12-22, commit 5a1acc0 (runs/curves.md), at tt with the extracted albis_fda and albis_ni.
 
-![Pulse response at 0.175, 0.35 and 0.7 V, tt, extracted albis_fda (make curves)](pulse_response.png)
+![Pulse response at 0.175, 0.35 and 0.7 V, tt, extracted albis_fda and albis_ni (make curves)](pulse_response.png)
 
-![Frequency response from the front-end source, tt, extracted albis_fda (make curves)](frequency_response.png)
+![Frequency response from the front-end source, tt, extracted albis_fda and albis_ni (make curves)](frequency_response.png)
 
-![Output noise density, tt, extracted albis_fda (make curves)](noise_density.png)
+![Output noise density, tt, extracted albis_fda and albis_ni (make curves)](noise_density.png)
 
 | Figure | Value |
 |---|---|
-| Step of OUTP - OUTN for 0.175 V | 0.34927 V |
-| Step of OUTP - OUTN for 0.35 V | 0.69852 V |
-| Step of OUTP - OUTN for 0.7 V | 1.39692 V |
+| Step of OUTP - OUTN for 0.175 V | 0.34962 V |
+| Step of OUTP - OUTN for 0.35 V | 0.69923 V |
+| Step of OUTP - OUTN for 0.7 V | 1.39832 V |
 | Gain at 100 kHz | 1.9965 |
-| -3 dB bandwidth | 22.26 MHz |
-| Noise, 10 kHz to 10 MHz | 152.7 uV rms |
-| Noise with 15 nV/rtHz on each reference pin | 191.1 uV rms |
+| -3 dB bandwidth | 22.95 MHz |
+| Noise, 10 kHz to 10 MHz | 157.1 uV rms |
+| Noise with 15 nV/rtHz on each reference pin | 195.5 uV rms |
 
 ## Linearity and pile-up
 
-These records use the behavioural model, fitted to the transistors at each corner, because they are too long for the transistors: `make linearity` on 2026-12-21, commit 15a8ea0 with uncommitted changes (runs/linearity.md).
+These records use the behavioural model, fitted to the transistors at each corner, because they are too long for the transistors: `make linearity` on 2026-12-22, commit 5a1acc0 (runs/linearity.md).
 
 ![INL of the model's sweep with the transistors' eight points (make linearity)](linearity_inl.png)
 
@@ -98,91 +115,91 @@ These records use the behavioural model, fitted to the transistors at each corne
 
 | Parameter | Value | Unit |
 |---|---|---|
-| gain | 2.3482 | V/V |
-| rin | 5.664 | kOhm |
-| f0 | 23.237 | MHz |
-| q | 0.67704 |  |
-| slew_rate | 50.842 | V/us |
-| c3 | -7.6315e-05 | 1/V^2 |
-| density | 49.516 | nV/rtHz |
+| gain | 2.3484 | V/V |
+| rin | 5.6642 | kOhm |
+| f0 | 21.003 | MHz |
+| q | 0.77918 |  |
+| slew_rate | 57.053 | V/us |
+| c3 | -8.0823e-05 | 1/V^2 |
+| density | 50.068 | nV/rtHz |
 
 | Stimulus | Model INL (%) | Transistors' INL (%) |
 |---|---|---|
-| 141 amplitudes, 0 to 0.7 V in 5 mV steps | 0.00435 |  |
-| Eight amplitudes of benches/inl.sp | 0.00359 | 0.00270 |
+| 141 amplitudes, 0 to 0.7 V in 5 mV steps | 0.00462 |  |
+| Eight amplitudes of benches/inl.sp | 0.00380 | 0.00287 |
 
 | Input (V) | Transistors' peak (V) | Model's peak (V) | Transistors' deviation (%) | Model's deviation (%) |
 |---|---|---|---|---|
-| 0.000 | 0.00000 | -0.00000 | -0.00228 | -0.00269 |
-| 0.100 | 0.19959 | 0.19924 | -0.00053 | -0.00077 |
-| 0.200 | 0.39917 | 0.39848 | +0.00086 | +0.00090 |
-| 0.300 | 0.59874 | 0.59771 | +0.00171 | +0.00205 |
-| 0.400 | 0.79830 | 0.79693 | +0.00189 | +0.00244 |
-| 0.500 | 0.99786 | 0.99614 | +0.00128 | +0.00180 |
-| 0.600 | 1.19740 | 1.19533 | -0.00023 | -0.00013 |
-| 0.700 | 1.39692 | 1.39449 | -0.00270 | -0.00359 |
+| 0.000 | 0.00000 | 0.00000 | -0.00243 | -0.00285 |
+| 0.100 | 0.19979 | 0.19945 | -0.00056 | -0.00082 |
+| 0.200 | 0.39957 | 0.39890 | +0.00091 | +0.00095 |
+| 0.300 | 0.59934 | 0.59834 | +0.00182 | +0.00217 |
+| 0.400 | 0.79911 | 0.79777 | +0.00201 | +0.00258 |
+| 0.500 | 0.99886 | 0.99719 | +0.00136 | +0.00190 |
+| 0.600 | 1.19860 | 1.19658 | -0.00024 | -0.00014 |
+| 0.700 | 1.39832 | 1.39596 | -0.00287 | -0.00380 |
 
 | Rate (MHz) | Pulses | Source: mean shift (%) | Source: largest shift (%) | Source: lost (%) | Model: mean shift (%) | Model: largest shift (%) | Model: lost (%) |
 |---|---|---|---|---|---|---|---|
-| 0.1 | 300 | +1.569 | +91.96 | 3.0 | +1.569 | +91.94 | 3.0 |
-| 0.5 | 300 | +9.292 | +120.58 | 15.3 | +9.291 | +120.55 | 15.3 |
-| 1 | 300 | +21.037 | +187.83 | 28.0 | +21.033 | +187.75 | 28.0 |
-| 2 | 300 | +48.191 | +268.05 | 46.7 | +48.178 | +267.88 | 46.7 |
+| 0.1 | 300 | +1.569 | +91.96 | 3.0 | +1.568 | +91.93 | 3.0 |
+| 0.5 | 300 | +9.292 | +120.58 | 15.3 | +9.286 | +120.51 | 15.3 |
+| 1 | 300 | +21.037 | +187.83 | 28.0 | +21.023 | +187.65 | 28.0 |
+| 2 | 300 | +48.191 | +268.05 | 46.7 | +47.915 | +267.81 | 46.0 |
 
 ### ss_cold
 
 | Parameter | Value | Unit |
 |---|---|---|
-| gain | 2.3489 | V/V |
-| rin | 6.1698 | kOhm |
-| f0 | 21.73 | MHz |
-| q | 0.65031 |  |
-| slew_rate | 48.412 | V/us |
-| c3 | -6.9936e-05 | 1/V^2 |
-| density | 44.213 | nV/rtHz |
+| gain | 2.3488 | V/V |
+| rin | 6.1699 | kOhm |
+| f0 | 19.814 | MHz |
+| q | 0.73598 |  |
+| slew_rate | 54.237 | V/us |
+| c3 | -7.0086e-05 | 1/V^2 |
+| density | 44.671 | nV/rtHz |
 
 | Stimulus | Model INL (%) | Transistors' INL (%) |
 |---|---|---|
-| 141 amplitudes, 0 to 0.7 V in 5 mV steps | 0.00416 |  |
-| Eight amplitudes of benches/inl.sp | 0.00338 | 0.00270 |
+| 141 amplitudes, 0 to 0.7 V in 5 mV steps | 0.00410 |  |
+| Eight amplitudes of benches/inl.sp | 0.00342 | 0.00283 |
 
 | Input (V) | Transistors' peak (V) | Model's peak (V) | Transistors' deviation (%) | Model's deviation (%) |
 |---|---|---|---|---|
-| 0.000 | 0.00000 | -0.00000 | -0.00224 | -0.00255 |
-| 0.100 | 0.20204 | 0.20173 | -0.00054 | -0.00073 |
-| 0.200 | 0.40407 | 0.40345 | +0.00083 | +0.00085 |
-| 0.300 | 0.60610 | 0.60517 | +0.00169 | +0.00194 |
-| 0.400 | 0.80812 | 0.80688 | +0.00188 | +0.00233 |
-| 0.500 | 1.01012 | 1.00857 | +0.00129 | +0.00169 |
-| 0.600 | 1.21212 | 1.21025 | -0.00021 | -0.00015 |
-| 0.700 | 1.41410 | 1.41190 | -0.00270 | -0.00338 |
+| 0.000 | 0.00000 | -0.00000 | -0.00232 | -0.00255 |
+| 0.100 | 0.20224 | 0.20193 | -0.00057 | -0.00073 |
+| 0.200 | 0.40448 | 0.40385 | +0.00085 | +0.00084 |
+| 0.300 | 0.60671 | 0.60577 | +0.00175 | +0.00193 |
+| 0.400 | 0.80893 | 0.80768 | +0.00197 | +0.00233 |
+| 0.500 | 1.01114 | 1.00957 | +0.00136 | +0.00168 |
+| 0.600 | 1.21334 | 1.21145 | -0.00021 | -0.00009 |
+| 0.700 | 1.41552 | 1.41330 | -0.00283 | -0.00342 |
 
 | Rate (MHz) | Pulses | Source: mean shift (%) | Source: largest shift (%) | Source: lost (%) | Model: mean shift (%) | Model: largest shift (%) | Model: lost (%) |
 |---|---|---|---|---|---|---|---|
-| 0.1 | 300 | +1.569 | +91.96 | 3.0 | +1.569 | +91.95 | 3.0 |
-| 0.5 | 300 | +9.292 | +120.58 | 15.3 | +9.292 | +120.56 | 15.3 |
-| 1 | 300 | +21.037 | +187.83 | 28.0 | +21.036 | +187.79 | 28.0 |
-| 2 | 300 | +48.191 | +268.05 | 46.7 | +48.187 | +267.91 | 46.7 |
+| 0.1 | 300 | +1.569 | +91.96 | 3.0 | +1.568 | +91.94 | 3.0 |
+| 0.5 | 300 | +9.292 | +120.58 | 15.3 | +9.287 | +120.53 | 15.3 |
+| 1 | 300 | +21.037 | +187.83 | 28.0 | +21.026 | +187.69 | 28.0 |
+| 2 | 300 | +48.191 | +268.05 | 46.7 | +47.862 | +267.85 | 46.3 |
 
 ## Baselines
 
-Each baseline was also run with 200 mismatch samples at tt and ss_cold: `make mismatch` on 2026-12-21, commit 459586d (runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records (`make hold` on 2026-12-21, commit d0cb4f3 with uncommitted changes).
+Each baseline was also run with 200 mismatch samples at tt and ss_cold: `make mismatch` on 2026-12-22, commit 5a1acc0 (runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records (`make hold` on 2026-12-22, commit 5a1acc0).
 
-![Baseline errors over 200 mismatch samples, extracted albis_fda (make mismatch)](mismatch.png)
+![Baseline errors over 200 mismatch samples, extracted albis_fda and albis_ni (make mismatch)](mismatch.png)
 
 | Corner | Output | Samples | Mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
 |---|---|---|---|---|---|
-| ss_cold | OUTP | 200 | 0.74 | 2.79 | 9.12 |
-| ss_cold | OUTN | 200 | -1.28 | 3.03 | -10.38 |
-| tt | OUTP | 200 | 0.72 | 3.07 | 9.93 |
-| tt | OUTN | 200 | -1.48 | 3.34 | -11.50 |
+| ss_cold | OUTP | 200 | 1.03 | 3.38 | 11.17 |
+| ss_cold | OUTN | 200 | -1.34 | 3.43 | -11.64 |
+| tt | OUTP | 200 | 1.06 | 3.75 | 12.32 |
+| tt | OUTN | 200 | -1.55 | 3.86 | -13.12 |
 
 | Corner | Hold | Samples | Largest error (mV) | Mean of the larger error (mV) | Largest error before the hold (mV) |
 |---|---|---|---|---|---|
-| ff_hot | 0.5us | 30 | 12.37 | 5.37 | -9.83 |
-| ff_hot | 5us | 30 | 12.06 | 5.15 | -9.83 |
-| ss_cold | 0.5us | 30 | 9.45 | 3.95 | -7.97 |
-| ss_cold | 5us | 30 | 9.26 | 3.87 | -7.97 |
+| ff_hot | 0.5us | 30 | 11.47 | 6.73 | 9.88 |
+| ff_hot | 5us | 30 | 11.16 | 6.51 | 9.88 |
+| ss_cold | 0.5us | 30 | 8.21 | 4.70 | 7.95 |
+| ss_cold | 5us | 30 | 8.00 | 4.58 | 7.95 |
 
 ## Behavioural model
 
@@ -190,10 +207,10 @@ model/albis.va holds the differential gain, a pole pair, a slew limit on its fir
 
 | Corner | Gain from source | f0 (MHz) | q | Slew (V/us) | c3 (1/V2) | Density (nV/rtHz) | Noise, transistors / model (uV) | Error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.9959 | 23.24 | 0.677 | 50.8 | -7.63e-05 | 49.5 | 152.7 / 157.2 | 0.174 |
-| ss_cold | 2.0213 | 21.73 | 0.650 | 48.4 | -6.99e-05 | 44.2 | 135.6 / 139.8 | 0.155 |
-| ss_hot | 2.0269 | 18.88 | 0.632 | 45.7 | -1.23e-04 | 57.9 | 175.8 / 179.5 | 0.154 |
-| ff_hot | 1.9660 | 25.24 | 0.730 | 53.4 | -8.02e-05 | 53.2 | 165.1 / 170.1 | 0.202 |
+| tt | 1.9960 | 21.00 | 0.779 | 57.1 | -8.08e-05 | 50.1 | 157.1 / 161.7 | 0.169 |
+| ss_cold | 2.0212 | 19.81 | 0.736 | 54.2 | -7.01e-05 | 44.7 | 139.3 / 143.6 | 0.156 |
+| ss_hot | 2.0268 | 17.24 | 0.720 | 51.8 | -1.26e-04 | 58.5 | 181.7 / 185.5 | 0.158 |
+| ff_hot | 1.9665 | 22.56 | 0.856 | 59.7 | -8.73e-05 | 53.8 | 170.1 / 175.0 | 0.183 |
 
 ## Four channels
 
@@ -201,44 +218,50 @@ albis_quad holds four channels that share the bias reference, IREF, VBLP, VBLN a
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Four channels: differential step of channel 1 for a 0.7 V, 250 ns peaking pulse, 1.4 V within 3% | quad_step | at least 1.358, at most 1.442 V | 1.3782 V | ff_hot | transistors, extracted albis_fda | met |
-| Four channels: largest excursion of quiet channel 4's OUTP - OUTN while channel 1 takes a full-scale pulse, of 1.4 V | quad_crosstalk_one | at most 0.1 % | 0.0049571 % | ff_hot | transistors, extracted albis_fda | met |
-| Four channels: largest excursion of quiet channel 4's OUTP - OUTN while channels 1 to 3 take full-scale pulses together, of 1.4 V | quad_crosstalk_three | at most 0.1 % | 0.014657 % | ff_hot | transistors, extracted albis_fda | met |
-| Four channels: OUTP baseline against VBLP of the worst channel, nominal, front ends and INREF pins at 1.188 to 1.212 V | quad_baseline_p | at least -15, at most 15 mV | 4.5066 mV | ff_hot | transistors, extracted albis_fda | met |
-| Four channels: OUTN baseline against VBLN of the worst channel, nominal, front ends and INREF pins at 1.188 to 1.212 V | quad_baseline_n | at least -15, at most 15 mV | -5.466 mV | ff_hot | transistors, extracted albis_fda | met |
+| Four channels: differential step of channel 1 for a 0.7 V, 250 ns peaking pulse, 1.4 V within 3% | quad_step | at least 1.358, at most 1.442 V | 1.4205 V | ss_hot | transistors, extracted albis_fda and albis_ni | met |
+| Four channels: largest excursion of quiet channel 4's OUTP - OUTN while channel 1 takes a full-scale pulse, of 1.4 V | quad_crosstalk_one | at most 0.1 % | 0.0049643 % | ff_hot | transistors, extracted albis_fda and albis_ni | met |
+| Four channels: largest excursion of quiet channel 4's OUTP - OUTN while channels 1 to 3 take full-scale pulses together, of 1.4 V | quad_crosstalk_three | at most 0.1 % | 0.014664 % | ff_hot | transistors, extracted albis_fda and albis_ni | met |
+| Four channels: OUTP baseline against VBLP of the worst channel, nominal, front ends and INREF pins at 1.188 to 1.212 V | quad_baseline_p | at least -15, at most 15 mV | 4.4388 mV | ff_hot | transistors, extracted albis_fda and albis_ni | met |
+| Four channels: OUTN baseline against VBLN of the worst channel, nominal, front ends and INREF pins at 1.188 to 1.212 V | quad_baseline_n | at least -15, at most 15 mV | -5.539 mV | ff_hot | transistors, extracted albis_fda and albis_ni | met |
 
 Quiescent power of albis_quad, from the same sign-off run's quad_pulse testbench, with the single converter's power row for comparison:
 
 | Corner | Four channels (mW) | A channel (mW) |
 |---|---|---|
-| tt | 32.83 | 8.21 |
-| ss_cold | 28.49 | 7.12 |
-| ss_hot | 29.54 | 7.39 |
-| ff_hot | 37.16 | 9.29 |
-| tt, one converter (row power) |  | 8.2598 mW |
+| tt | 32.90 | 8.23 |
+| ss_cold | 28.63 | 7.16 |
+| ss_hot | 29.52 | 7.38 |
+| ff_hot | 37.12 | 9.28 |
+| tt, one converter (row power) |  | 8.2788 mW |
 
-Crosstalk against the decoupling of the baseline pins (`make crosstalk` on 2026-12-21, commit 459586d, runs/crosstalk.md):
+Crosstalk against the decoupling of the baseline pins (`make crosstalk` on 2026-12-22, commit 81e2dfa, runs/crosstalk.md):
 
 | Decoupling at VBLP and VBLN | One neighbour (%) | Three neighbours (%) | Channel 1 step (V) |
 |---|---|---|---|
-| none | 0.1258 | 0.3772 | 1.3966 |
-| 100 nF | 0.0296 | 0.0869 | 1.3981 |
-| 1 uF | 0.0046 | 0.0135 | 1.3983 |
+| none | 0.1259 | 0.3776 | 1.3980 |
+| 100 nF | 0.0296 | 0.0869 | 1.3995 |
+| 1 uF | 0.0046 | 0.0135 | 1.3997 |
 
-With mismatch, 30 samples at tt and ss_cold (`make quad-mismatch` on 2026-12-22, commit 459586d, runs/quad_mismatch.md):
+With mismatch, 30 samples at tt and ss_cold (`make quad-mismatch` on 2026-12-22, commit 81e2dfa, runs/quad_mismatch.md):
 
 | Corner | Output | Samples | Worst channel, largest (mV) | Samples past 15 mV | Every channel: mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| ss_cold | OUTP | 30 | 11.30 | 0 | 3.55 | 3.29 | 13.41 |
-| ss_cold | OUTN | 30 | -10.72 | 0 | -4.12 | 3.08 | -13.37 |
-| tt | OUTP | 30 | 12.18 | 0 | 3.78 | 3.64 | 14.69 |
-| tt | OUTN | 30 | -11.78 | 0 | -4.60 | 3.39 | -14.77 |
+| ss_cold | OUTP | 30 | 11.89 | 0 | 3.94 | 3.22 | 13.60 |
+| ss_cold | OUTN | 30 | -10.92 | 0 | -3.94 | 3.46 | -14.33 |
+| tt | OUTP | 30 | 12.87 | 0 | 4.22 | 3.57 | 14.94 |
+| tt | OUTN | 30 | -11.74 | 0 | -4.34 | 3.85 | -15.89 |
 
 ## Layout
 
+The amplifier core albis_fda and the non-inverting stage albis_ni are drawn. Every row simulates the project's extraction of both (make extracted): signoff's extracted netlist with the kit's pre-layout gate capacitance restored on every MOS, because Magic's capacitance-only extraction does not return the gate-to-contact coupling that signoff's setting (pre_layout=0) leaves to it. The other blocks are schematics.
+
 ![albis_fda, drawn by layout/albis_fda.tcl (make layout)](albis_fda_layout.png)
 
-The amplifier core albis_fda is drawn and extracted. The output stages with their Miller capacitors sit left (OUTP) and right (OUTN) of a vertical axis, the input pair above the fold stage on that axis, and the bias, CMFB and common-mode servo below. The input pair is common-centroid over two rows with dummies. The other blocks are schematics.
+In albis_fda the output stages with their Miller capacitors sit left (OUTP) and right (OUTN) of a vertical axis, the input pair above the fold stage on that axis, and the bias, CMFB and common-mode servo below. The input pair is common-centroid over two rows with dummies. Each Miller capacitor has its bottom plate on its output.
+
+![albis_ni, drawn by layout/albis_ni.tcl (make layout)](albis_ni_layout.png)
+
+albis_ni is one column: the input pair in its own n-well on TAIL, the NMOS half, the PMOS half, the nulling resistors and the two Miller capacitors, whose bottom plates sit on OUT. The input pair, fold sinks, cascodes and mirror are common-centroid rows with dummies, each group in its own guard ring.
 
 ## What is not met
 
@@ -246,7 +269,7 @@ These items are open in signoff/pending:
 
 | Item | Reason |
 |---|---|
-| noise_stretch | the stretch goal of 150 uV is missed, 175.8 uV at ss_hot with the extracted albis_fda (runs/corners.md); three recorded attempts (runs/noise_attempts.md) reached 134.9 uV only with the FDA network at 2 and 3 kOhm, which leaves 0.45 % of the gain window, so the design keeps its 5 kOhm network; stretch rows gate nothing |
-| albis:faults:lead_caps_out | listed miss: with the extracted albis_fda, pm_fda without the FDA lead capacitors reads 50.7 to 56.1 deg at the four corners (signoff run of 2026-12-21), above the 50 deg limit, so the row does not catch this fault; it stays in as a miss, and ni_nulling_bypassed is the circuit fault that is caught |
+| noise_stretch | the stretch goal of 150 uV is missed, 181.7 uV at ss_hot with albis_fda and albis_ni extracted (runs/corners.md); three recorded attempts (runs/noise_attempts.md) reached 134.9 uV only with the FDA network at 2 and 3 kOhm, which leaves 0.45 % of the gain window, so the design keeps its 5 kOhm network; stretch rows gate nothing |
+| kit_gate_capacitance | tool: signoff extract writes pre_layout=0 on every sg13_hv MOS, which in the kit's models shortens the capacitive channel length by 100 nm, cuts the PMOS gate overlap from 34.7 to 10.7 nm and drops the NMOS fringe term for a full extractor to restore, and Magic's capacitance-only extraction does not restore them (a 1400/0.7 um PMOS reads Cgg 2.40 pF with the default and 1.78 pF with the switch; pm_fda read 65.3 deg at ff_hot on signoff's netlist against 57.6 deg with the kit's gate capacitance); the project's own extraction (make extracted: signoff's netlist with pre_layout=1, named as each drawn cell's extracted) stands in for every drawn cell |
 
-Rows that the sign-off run did not meet: noise_stretch (175.84 uV at ss_hot, missed (stretch)).
+Rows that the sign-off run did not meet: noise_stretch (181.72 uV at ss_hot, missed (stretch)).
