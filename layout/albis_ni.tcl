@@ -29,7 +29,7 @@ namespace eval albis_ni {
 
 set layout::ports {INP INN OUT IB VDD VSS}
 
-foreach name {via wire route pins_of pin port_pad} {
+foreach name {via wire route pins_of pin highest port_pad} {
     interp alias {} albis_ni::$name {} layout::$name
 }
 interp alias {} albis_ni::rect {} layout::paint_box
@@ -75,7 +75,7 @@ proc albis_ni::signals {} {
     port_pad INP [pin input INP] 1.2
     port_pad INN [pin input INN] 1.2
     port_pad IB [pin nmos IB] 1.2
-    port_pad OUT [lindex [lsort -real -index 1 [pins_of pmos OUT]] end] 1.2
+    port_pad OUT [highest pmos OUT] 1.2
 }
 
 proc albis_ni::compensation {} {
@@ -98,10 +98,10 @@ proc albis_ni::compensation {} {
     }
 
     # Join the bottom plates across the gap and drop OUT onto them
-    lassign $caps left left_x right right_x
+    lassign $caps - left_x - right_x
     rect m5 [expr {$left_x + $half - 0.3}] $cap_bottom [expr {$right_x - $half + 0.3}] \
         [expr {$cap_bottom + 2 * $half}]
-    lassign [lindex [lsort -real -index 1 [pins_of pmos OUT]] end] x y
+    lassign [highest pmos OUT] x y
     route [list $x $y] m5 [list $x [expr {$cap_bottom + 1.0}] m5]
 
     # Tie the lower heads to GP, straight up from its pad, and to GN, over the PMOS cell
