@@ -7,11 +7,16 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := albis_fda albis_ni
+DRAWN := albis_bias_ref albis_bias_out albis_fda albis_fda_rnet albis_ni albis_ni_rnet
 GDS := $(DRAWN:%=build/layout/%.gds)
 OWN := $(DRAWN:%=build/extracted/%.kit.spice)
 LAYOUT_SOURCES_albis_fda := layout/albis_fda.tcl $(wildcard layout/fda_*.tcl)
 LAYOUT_SOURCES_albis_ni := layout/albis_ni.tcl $(wildcard layout/ni_*.tcl)
+LAYOUT_SOURCES_albis_fda_rnet := layout/albis_fda_rnet.tcl
+LAYOUT_SOURCES_albis_ni_rnet := layout/albis_ni_rnet.tcl
+LAYOUT_SOURCES_albis_bias_ref := layout/albis_bias_ref.tcl
+LAYOUT_SOURCES_albis_bias_out := layout/albis_bias_out.tcl
+OWN_VARS := fda_own ni_own fda_rnet_own ni_rnet_own bias_ref_own bias_out_own
 MODEL := build/model/albis.osdi
 CELLS := albis_bias_ref albis_bias_out albis_fda albis_fda_rnet albis_ni albis_ni_rnet
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -95,12 +100,14 @@ pulse: venv netlist layout extracted
 layout: $(GDS) $(DRAWN:%=doc/%_layout.png)
 
 .SECONDEXPANSION:
+# Each cell is drawn in a folder of its own, so that cells can be drawn side by side.
 build/layout/%.gds: $$(LAYOUT_SOURCES_$$*) layout/common.tcl layout/rppd_extblock.py | venv
-	@mkdir -p build/layout
-	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	@mkdir -p build/layout/$*
+	rm -f $@ build/layout/$*/$*.gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
 	  < /dev/null > $*.magic.log 2>&1; status=$$?; \
 	  [ $$status -eq 0 ] && [ -s $*.gds ] || { tail -n 20 $*.magic.log; echo "layout: magic exited with $$status on $*"; rm -f $*.gds; exit 1; }
+	mv build/layout/$*/$*.gds $@
 	$(PYTHON) layout/rppd_extblock.py $@
 
 doc/%_layout.png: build/layout/%.gds
@@ -110,9 +117,10 @@ doc/%_layout.png: build/layout/%.gds
 # the kit's gate capacitance, since signoff's sets pre_layout=0 and Magic returns
 # no gate-to-contact coupling. Each device's fingers are merged into one instance
 # with ng, as the schematic has it. The configurations name the file as the
-# cell's extracted netlist, so their variables are emptied while signoff extracts.
+# cell's extracted netlist, so its variable (fda_own for albis_fda) is emptied
+# while signoff extracts with the cell's own configuration.
 build/extracted/%.kit.spice: build/layout/%.gds build/netlist/%.spice layout/own_extraction.py | venv
-	signoff extract $(CONFIG) $* -D fda_own= -D ni_own=
+	signoff extract signoff/$*.toml $* -D $(patsubst albis_%,%_own,$*)=
 	$(PYTHON) layout/own_extraction.py build/extracted/$*.spice $@
 
 extracted: $(OWN)
@@ -127,7 +135,7 @@ extract: $(OWN)
 # (pre_layout=0 on every finger) and on the project's
 margins: venv netlist layout extracted
 	signoff sim $(CONFIG) loop_fda loop_ni --schematic --out build/margins/schematic
-	signoff sim $(CONFIG) loop_fda loop_ni -D fda_own= -D ni_own= --out build/margins/signoff
+	signoff sim $(CONFIG) loop_fda loop_ni $(OWN_VARS:%=-D %=) --out build/margins/signoff
 	signoff sim $(CONFIG) loop_fda loop_ni --out build/margins/own
 	$(PYTHON) -m albis.records margins build/margins runs/margins.md
 
@@ -222,7 +230,7 @@ FORCE:
 
 # Every configuration runs even when another fails, and any failure fails the
 # target. The analog configurations run side by side with the converter's.
-ANALOG := albis_fda albis_ni
+ANALOG := $(DRAWN)
 test: venv netlist layout extracted $(MODEL)
 	$(PYTHON) -m pytest -v tests
 	@mkdir -p build/test

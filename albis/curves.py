@@ -8,7 +8,7 @@ import numpy as np
 from albis import noise, raw
 from albis.plot import pyplot
 from albis.pulse import peak
-from albis.records import stamp
+from albis.records import netlists, stamp
 
 
 def amplitude_of(folder):
@@ -119,7 +119,7 @@ def main():
     parser.add_argument("--doc", type=Path, default=Path("doc"))
     args = parser.parse_args()
 
-    where = f"{args.corner}, extracted albis_fda and albis_ni (make curves)"
+    where = f"{args.corner}, extracted leaves (make curves)"
     folders = sorted(args.pulse.glob(f"{args.corner}_amp_*"))
     if len(folders) < 3:
         raise SystemExit(f"curves: fewer than three pulse runs in {args.pulse}")
@@ -132,8 +132,7 @@ def main():
     lines = ["# Curves", "",
              f"Made by `make curves` on {stamp()}, with `signoff sim signoff/albis.toml BENCH --corner {args.corner}` "
              "for the pulse bench at three amplitudes and for the ac and noise benches, on the netlists that "
-             "signoff/albis.toml simulates (the project's extraction of albis_fda and albis_ni, the schematics "
-             "elsewhere). The plots are "
+             f"signoff/albis.toml simulates ({netlists()}). The plots are "
              "doc/pulse_response.png, doc/frequency_response.png and doc/noise_density.png.", "",
              "| Figure | Value |", "|---|---|"]
     lines += [f"| Step of OUTP - OUTN for {amplitude:g} V | {height:.5f} V |" for amplitude, height in steps]

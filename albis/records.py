@@ -4,6 +4,7 @@ import argparse
 import datetime
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -84,11 +85,35 @@ def stamp():
     return f"{datetime.date.today().isoformat()}, commit {commit()}"
 
 
+def drawn(config="signoff/albis.toml"):
+    """The leaf cells that a configuration lists, and those of them that it simulates from a layout."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    cells = list(library.get("cells", []))
+    if library.get("layout"):
+        return cells, cells
+    laid = [cell["name"] for cell in data.get("cell", []) if cell.get("layout") and cell["name"] in cells]
+    return cells, laid
+
+
+def netlists(config="signoff/albis.toml"):
+    """The netlists that a configuration simulates, in words."""
+    cells, laid = drawn(config)
+    if not cells:
+        raise ValueError(f"{config} lists no cells")
+    if not laid:
+        return "the schematics of every leaf"
+    if len(laid) == len(cells):
+        return "the project's extraction of every leaf"
+    names = ", ".join(laid[:-1]) + " and " + laid[-1] if len(laid) > 1 else laid[0]
+    return f"the project's extraction of the drawn {names}, the schematics elsewhere"
+
+
 def hold(folder, out):
     """Baseline error 1 us after a hold at VDD, from build/hold/CORNER/CASE_sample_N."""
     lines = ["# Recovery after a hold at VDD", "",
              f"Made by `make hold` on {stamp()}, on the netlists that signoff/albis.toml simulates "
-             "(the project's extraction of the drawn albis_fda and albis_ni, the schematics elsewhere). Both outputs and both "
+             f"({netlists()}). Both outputs and both "
              "FDA outputs were held at VDD from 1 us for the time given, then released over 100 ns. "
              "Each figure is the larger baseline error of OUTP and OUTN 1 us after the release, "
              "against the pins' set values, over 30 fixed-seed mismatch samples.", "",
@@ -113,8 +138,7 @@ def mismatch(folder, out, plot):
     """Baseline spread of 200 samples a corner, from build/mismatch/CORNER."""
     lines = ["# Baseline mismatch", "",
              f"Made by `make mismatch` on {stamp()}, from the baseline testbench on the netlists "
-             "that signoff/albis.toml simulates (the project's extraction of the drawn albis_fda and albis_ni, "
-             "the schematics elsewhere), 200 fixed-seed mismatch samples at each corner. Errors are "
+             f"that signoff/albis.toml simulates ({netlists()}), 200 fixed-seed mismatch samples at each corner. Errors are "
              "each output's rest level against its pin's set value. The limit is 30 mV as mean "
              "plus or minus 3 sigma.", "",
              "| Corner | Output | Samples | Mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |",
@@ -181,7 +205,7 @@ def quad_mismatch(folder, out):
     lines = ["# Four-channel baseline mismatch", "",
              f"Made by `make quad-mismatch` on {stamp()}, with `signoff sim signoff/albis.toml "
              "quad_baseline --corner CORNER --samples 30` on the netlists that signoff/albis.toml "
-             "simulates (the project's extraction of the drawn albis_fda and albis_ni, the schematics elsewhere). "
+             f"simulates ({netlists()}). "
              "Each sample draws the mismatch of all four channels, with the front ends at 1.188, "
              "1.196, 1.204 and 1.212 V and the baseline pins through the board and bond-wire model. "
              "Errors are each output's rest level against its pin's set value. The rows quad_baseline_p "
@@ -267,9 +291,7 @@ def corners(table, verdict, seconds, out):
     lines = ["# Corners", "",
              f"Made by `make corners` on {stamp()}: `signoff run signoff/albis.toml` took "
              f"{minutes} min {rest:02d} s and ended with `{verdict}`. The table is the one that "
-             "signoff wrote. albis_fda and albis_ni are simulated from the project's extraction of "
-             "their layouts in every row and the other blocks from their schematics, which is why "
-             "signoff's status reads 'on the schematic'.", "", text, ""]
+             f"signoff wrote. Every row simulates {netlists()}.", "", text, ""]
     Path(out).write_text("\n".join(lines))
     print(f"records: wrote {out}", flush=True)
 
@@ -284,10 +306,10 @@ def margins(folder, out):
     corners = ("tt", "ss_cold", "ss_hot", "ff_hot")
     lines = ["# Phase margins and extraction", "",
              f"Made by `make margins` on {stamp()}, with `signoff sim signoff/albis.toml loop_fda loop_ni` "
-             "on three netlists of albis_fda and albis_ni: their schematics (`--schematic`), signoff's "
-             "extraction, which sets pre_layout=0 on every finger (`-D fda_own= -D ni_own=`), and the "
+             "on three netlists of the drawn leaves: their schematics (`--schematic`), signoff's "
+             "extraction, which sets pre_layout=0 on every finger (each leaf's variable emptied), and the "
              "project's extraction, signoff's netlist with each device's fingers merged and pre_layout=1, "
-             "which every row simulates. The other blocks are schematics in all three. Margins in deg.", "",
+             f"which every row simulates ({netlists()}). Margins in deg.", "",
              "| Row | Netlist | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for row, bench, name in MARGINS:
         for netlist, words in NETLISTS:

@@ -1,5 +1,14 @@
 ALBIS small-signal gain and bandwidth
 .include ../spice/albis.spice
+
+* Signoff drops these where its configuration lists the cell, so the same deck
+* serves the analog configuration of each leaf, where that leaf alone is listed.
+.include ../build/netlist/albis_bias_ref.spice
+.include ../build/netlist/albis_bias_out.spice
+.include ../build/netlist/albis_fda.spice
+.include ../build/netlist/albis_fda_rnet.spice
+.include ../build/netlist/albis_ni.spice
+.include ../build/netlist/albis_ni_rnet.spice
 .include fixture.spice
 
 * gain is referred to the front end's source, behind its 1 kOhm

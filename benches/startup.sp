@@ -48,9 +48,12 @@ alterparam lift = $lift
 echo "startup: source lifted by $lift V"
 
 * supply and IREF ramp from 0 in 10 us
+* The ramp starts from rest, every node at 0 V and the pins driven from the first
+* step, since the operating point with the pins up and the supply off fails to
+* converge at tt with every leaf drawn.
 alterparam ramp=1
 reset
-tran 5n 30u
+tran 5n 30u uic
 meas tran vdd_ramp avg v(vdd) from=29u to=30u
 let vdd_settled_v = vdd_ramp
 print vdd_settled_v

@@ -6,6 +6,10 @@ import sys
 from collections import OrderedDict
 
 MOS = re.compile(r"^\s*(x\S*)\s+(.*)$", re.IGNORECASE)
+FLOATING = re.compile(r"^\s*(rfloat\S*)\s+(\S+)\s+0\s+(\S+)\s*$", re.IGNORECASE)
+# Hold floating nets (the bodies of rppd units) at gmin's level. At signoff's 1e15 Ohm the
+# converter's ac testbench ran seven times slower with the networks drawn, to the same figures.
+FLOATING_OHM = "1e12"
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -45,6 +49,9 @@ def parse_mos(line, number_of_line):
 def merge(lines):
     """Merge the fingers of each device and set pre_layout=1 on it.
 
+    A network of resistors and capacitors has no MOS and passes unchanged, but for the
+    resistors that hold its floating nets.
+
     Fingers with the same gate, bulk, model, length and finger width, and the same
     pair of source/drain nets in either order, are one device, as LVS counts them.
     The device keeps its first finger's drain and source. Widths, junction areas and
@@ -53,11 +60,20 @@ def merge(lines):
     devices = OrderedDict()
     others = []
     fingers = 0
+    passives = 0
     for number_of_line, line in enumerate(lines, 1):
+        if line.lstrip().lower().startswith("rfloat"):
+            match = FLOATING.match(line)
+            if not match:
+                raise ValueError(f"line {number_of_line}: unreadable floating-net resistor: {line.strip()}")
+            others.append(f"{match.group(1)} {match.group(2)} 0 {FLOATING_OHM}\n")
+            continue
         parsed = parse_mos(line, number_of_line)
         if parsed is None:
             if "pre_layout" in line:
                 raise ValueError(f"line {number_of_line}: pre_layout on a line that is no hv MOS: {line.strip()}")
+            if MOS.match(line):
+                passives += 1
             others.append(line)
             continue
         name, (drain, gate, source, bulk), model, params = parsed
@@ -74,8 +90,8 @@ def merge(lines):
         device["count"] += 1
         for field in SUMMED:
             device["sums"][field] += number(params.get(field, "0"))
-    if fingers == 0:
-        raise ValueError("no hv MOS in the netlist")
+    if fingers + passives == 0:
+        raise ValueError("no device in the netlist")
 
     out = []
     for entry in others:

@@ -56,9 +56,30 @@ def test_missing_switch_fails():
         merged(NETLIST.replace("w=10u l=0.5u pre_layout=0", "w=10u l=0.5u"))
 
 
-def test_netlist_without_mos_fails():
+def test_netlist_without_devices_fails():
     with pytest.raises(ValueError):
         merged("* empty\n.subckt cell A\nC0 A 0 1f\n.ends cell\n")
+
+
+def test_network_without_mos_passes_unchanged():
+    print("own_extraction: a resistor network with no MOS", flush=True)
+    network = ("* net, extracted by Magic\n.subckt net A B VSS\nX0 A m VSS rppd l=7.47u w=2u\n"
+               "X1 m B VSS rppd l=7.47u w=2u\nC0 m VSS 0.4f\n.ends net\n")
+    out, fingers, devices = merged(network)
+    assert (fingers, devices) == (0, 0)
+    assert "".join(out) == network
+
+
+def test_floating_nets_are_held_at_gmin_level():
+    print("own_extraction: floating-net resistors at 1e12 Ohm", flush=True)
+    out, _, _ = merged(NETLIST.replace(".ends cell", "Rfloat0 net_1_2 0 1e15\nRfloat1 net_3_4 0 1e15\n.ends cell"))
+    floating = [line.split() for line in out if line.startswith("Rfloat")]
+    assert floating == [["Rfloat0", "net_1_2", "0", "1e12"], ["Rfloat1", "net_3_4", "0", "1e12"]]
+
+
+def test_unreadable_floating_net_resistor_fails():
+    with pytest.raises(ValueError):
+        merged(NETLIST.replace(".ends cell", "Rfloat0 net_1_2 VSS 1e15\n.ends cell"))
 
 
 def test_unreadable_value_fails():

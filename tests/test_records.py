@@ -130,3 +130,23 @@ def test_margins_without_a_figure_fail(tmp_path):
     margin_logs(tmp_path, skip=("signoff", "loop_ni", "ff_hot"))
     with pytest.raises(ValueError):
         records.margins(tmp_path, tmp_path / "margins.md")
+
+
+def test_netlists_name_the_drawn_leaves(tmp_path):
+    print("records: the netlists a configuration simulates", flush=True)
+    config = tmp_path / "config.toml"
+    head = '[library]\ncells = ["a", "b", "c"]\nschematic = "x"\n'
+    config.write_text(head)
+    assert records.netlists(config) == "the schematics of every leaf"
+    config.write_text(head + '[[cell]]\nname = "c"\nlayout = "c.gds"\n[[cell]]\nname = "a"\nlayout = "a.gds"\n'
+                      '[[cell]]\nname = "b"\nparasitics = "c"\n')
+    assert records.netlists(config) == "the project's extraction of the drawn c and a, the schematics elsewhere"
+    config.write_text(head + "".join(f'[[cell]]\nname = "{name}"\nlayout = "{name}.gds"\n' for name in "bac"))
+    assert records.netlists(config) == "the project's extraction of every leaf"
+
+
+def test_netlists_of_a_configuration_without_cells_fail(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[library]\nschematic = "x"\n')
+    with pytest.raises(ValueError):
+        records.netlists(config)

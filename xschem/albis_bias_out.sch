@@ -5,9 +5,8 @@ V {}
 S {}
 E {}
 T {outputs: same mirror as MP1 of albis_bias_ref (W*L 64 um2, L 4 um for hot carriers);
-cascodes L 1 um for output resistance; 50 fF route to each amplifier} -20 -120 0 0 0.3 0.3 {}
-T {bias rails run past three outputs} 960 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP2 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+cascodes L 1 um for output resistance} -20 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP2 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l33 sig_type=std_logic lab=PFDA}
 C {lab_pin.sym} -20 0 0 0 {name=l34 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l35 sig_type=std_logic lab=VDD}
@@ -17,10 +16,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l37 sig_type=std_logic lab=IB_FDA}
 C {lab_pin.sym} -20 100 0 0 {name=l38 sig_type=std_logic lab=PCASC}
 C {lab_pin.sym} 20 70 0 1 {name=l39 sig_type=std_logic lab=PFDA}
 C {lab_pin.sym} 20 100 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 120 200 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 120 170 0 1 {name=l41 sig_type=std_logic lab=IB_FDA}
-C {lab_pin.sym} 120 230 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MP3 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MP3 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l43 sig_type=std_logic lab=PNIP}
 C {lab_pin.sym} 280 0 0 0 {name=l44 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 320 -30 0 1 {name=l45 sig_type=std_logic lab=VDD}
@@ -30,10 +26,7 @@ C {lab_pin.sym} 320 130 0 1 {name=l47 sig_type=std_logic lab=IB_NIP}
 C {lab_pin.sym} 280 100 0 0 {name=l48 sig_type=std_logic lab=PCASC}
 C {lab_pin.sym} 320 70 0 1 {name=l49 sig_type=std_logic lab=PNIP}
 C {lab_pin.sym} 320 100 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 420 200 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l51 sig_type=std_logic lab=IB_NIP}
-C {lab_pin.sym} 420 230 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP4 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MP4 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l53 sig_type=std_logic lab=PNIN}
 C {lab_pin.sym} 580 0 0 0 {name=l54 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 620 -30 0 1 {name=l55 sig_type=std_logic lab=VDD}
@@ -43,15 +36,6 @@ C {lab_pin.sym} 620 130 0 1 {name=l57 sig_type=std_logic lab=IB_NIN}
 C {lab_pin.sym} 580 100 0 0 {name=l58 sig_type=std_logic lab=PCASC}
 C {lab_pin.sym} 620 70 0 1 {name=l59 sig_type=std_logic lab=PNIN}
 C {lab_pin.sym} 620 100 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 720 200 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 720 170 0 1 {name=l61 sig_type=std_logic lab=IB_NIN}
-C {lab_pin.sym} 720 230 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 1 {name=l63 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1000 230 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 200 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 1 {name=l65 sig_type=std_logic lab=PCASC}
-C {lab_pin.sym} 1300 230 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=PBIAS}
 C {ipin.sym} -300 -180 0 0 {name=p2 lab=PCASC}
 C {opin.sym} -300 -160 0 0 {name=p3 lab=IB_FDA}
