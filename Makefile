@@ -125,11 +125,12 @@ build/extracted/%.kit.spice: build/layout/%.gds build/netlist/%.spice layout/own
 
 extracted: $(OWN)
 
-# DRC and LVS of every drawn cell, and the project's extractions
+# DRC, LVS and wiring of every drawn cell on the project's extractions, recorded
 extract: $(OWN)
 	status=0; for cell in $(DRAWN); do \
-	  signoff run signoff/$$cell.toml --only drc,lvs || status=1; \
-	done; exit $$status
+	  signoff run signoff/$$cell.toml --only drc,lvs,pex || status=1; \
+	done; [ $$status -eq 0 ] || exit 1
+	$(PYTHON) -m albis.records layout build/signoff runs/layout.md --cells $(DRAWN)
 
 # Phase margins on the schematics, on signoff's extraction of the drawn cells
 # (pre_layout=0 on every finger) and on the project's

@@ -2,6 +2,7 @@
 
 import argparse
 import datetime
+import json
 import re
 import subprocess
 import tomllib
@@ -296,6 +297,43 @@ def corners(table, verdict, seconds, out):
     print(f"records: wrote {out}", flush=True)
 
 
+def layout(folder, cells, gds, out):
+    """Size, area, wiring and checks of each drawn leaf, from signoff's report in folder/CELL."""
+    import klayout.db as db
+
+    lines = ["# Drawn leaves", "",
+             f"Made by `make extract` on {stamp()}, with `signoff run signoff/CELL.toml --only drc,lvs,pex` "
+             "on each drawn leaf. The size is the bounding box of build/layout/CELL.gds, the area is "
+             "signoff's figure CELL.area_um2 and the wiring is the capacitance that signoff's pex check "
+             "finds in the project's extraction (CELL.wiring_fF).", "",
+             "| Leaf | Size (um) | Area (um2) | Wiring (fF) | DRC | LVS | pex |", "|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        path = Path(folder) / cell / "report.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing")
+        report = json.loads(path.read_text())
+        checks = report.get("checks", {})
+        status = []
+        for check in ("drc", "lvs", "pex"):
+            if check not in checks:
+                raise ValueError(f"{path} has no {check} check")
+            status.append(checks[check]["status"])
+        figures = report.get("figures", {})
+        values = []
+        for name in (f"{cell}.area_um2", f"{cell}.wiring_fF"):
+            if name not in figures:
+                raise ValueError(f"{path} has no figure {name}")
+            values.append(float(figures[name]))
+        drawing = db.Layout()
+        drawing.read(str(Path(gds) / f"{cell}.gds"))
+        box = drawing.top_cell().dbbox()
+        print(f"records: {cell} {box.width():.2f} x {box.height():.2f} um, {values[0]:.0f} um2, "
+              f"{values[1]:.1f} fF, {' '.join(status)}", flush=True)
+        lines.append(f"| {cell} | {box.width():.2f} x {box.height():.2f} | {values[0]:.0f} | {values[1]:.1f} | "
+                     + " | ".join(status) + " |")
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
 MARGINS = (("pm_fda", "loop_fda", "pm_dm_deg"), ("pm_cm", "loop_fda", "pm_cm_deg"),
            ("pm_nip", "loop_ni", "pm_p_deg"), ("pm_nin", "loop_ni", "pm_n_deg"))
 NETLISTS = (("schematic", "schematics"), ("signoff", "signoff's extraction"), ("own", "project's extraction"))
@@ -338,6 +376,11 @@ def main():
     command.add_argument("folder")
     command.add_argument("out")
     command.add_argument("--command", help="the command that made the crosstalk runs")
+    command = commands.add_parser("layout")
+    command.add_argument("folder", help="signoff's output folders, one for each cell")
+    command.add_argument("out")
+    command.add_argument("--cells", nargs="+", required=True)
+    command.add_argument("--gds", default="build/layout")
     command = commands.add_parser("corners")
     command.add_argument("table")
     command.add_argument("out")
@@ -358,6 +401,8 @@ def main():
         quad_mismatch(args.folder, args.out)
     elif args.record == "quad":
         crosstalk(args.folder, args.out, args.command)
+    elif args.record == "layout":
+        layout(args.folder, args.cells, args.gds, args.out)
     else:
         corners(args.table, args.verdict, args.seconds, args.out)
 

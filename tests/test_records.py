@@ -150,3 +150,36 @@ def test_netlists_of_a_configuration_without_cells_fail(tmp_path):
     config.write_text('[library]\nschematic = "x"\n')
     with pytest.raises(ValueError):
         records.netlists(config)
+
+
+def drawn_leaf(tmp_path, checks, figures):
+    import json
+
+    import klayout.db as db
+    (tmp_path / "runs" / "leaf").mkdir(parents=True)
+    (tmp_path / "runs" / "leaf" / "report.json").write_text(json.dumps({"checks": checks, "figures": figures}))
+    drawing = db.Layout()
+    top = drawing.create_cell("leaf")
+    top.shapes(drawing.layer(8, 0)).insert(db.DBox(0, 0, 12.5, 4.0))
+    drawing.write(str(tmp_path / "leaf.gds"))
+
+
+def test_layout_record_takes_size_area_and_wiring(tmp_path):
+    print("records: a drawn leaf's size, area and wiring", flush=True)
+    checks = {name: {"status": "pass"} for name in ("drc", "lvs", "pex")}
+    drawn_leaf(tmp_path, checks, {"leaf.area_um2": 50.0, "leaf.wiring_fF": 12.34})
+    records.layout(tmp_path / "runs", ["leaf"], tmp_path, tmp_path / "layout.md")
+    row = (tmp_path / "layout.md").read_text().splitlines()[-1]
+    assert row == "| leaf | 12.50 x 4.00 | 50 | 12.3 | pass | pass | pass |"
+
+
+def test_layout_record_without_pex_fails(tmp_path):
+    checks = {name: {"status": "pass"} for name in ("drc", "lvs")}
+    drawn_leaf(tmp_path, checks, {"leaf.area_um2": 50.0, "leaf.wiring_fF": 12.34})
+    with pytest.raises(ValueError):
+        records.layout(tmp_path / "runs", ["leaf"], tmp_path, tmp_path / "layout.md")
+
+
+def test_layout_record_of_a_leaf_never_run_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        records.layout(tmp_path, ["leaf"], tmp_path, tmp_path / "layout.md")
