@@ -16,7 +16,7 @@ LAYOUT_SOURCES_albis_fda_rnet := layout/albis_fda_rnet.tcl
 LAYOUT_SOURCES_albis_ni_rnet := layout/albis_ni_rnet.tcl
 LAYOUT_SOURCES_albis_bias_ref := layout/albis_bias_ref.tcl
 LAYOUT_SOURCES_albis_bias_out := layout/albis_bias_out.tcl
-OWN_VARS := fda_own ni_own fda_rnet_own ni_rnet_own bias_ref_own bias_out_own
+MOS_VARS := fda_own ni_own bias_ref_own bias_out_own
 MODEL := build/model/albis.osdi
 CELLS := albis_bias_ref albis_bias_out albis_fda albis_fda_rnet albis_ni albis_ni_rnet
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -132,11 +132,13 @@ extract: $(OWN)
 	done; [ $$status -eq 0 ] || exit 1
 	$(PYTHON) -m albis.records layout build/signoff runs/layout.md --cells $(DRAWN)
 
-# Phase margins on the schematics, on signoff's extraction of the drawn cells
-# (pre_layout=0 on every finger) and on the project's
+# Phase margins on the schematics, on signoff's extraction of the leaves with MOS
+# (pre_layout=0 on every finger) and on the project's. The networks stay on the
+# project's extraction in the second, since signoff's holds their floating nets
+# at 1e15 Ohm, at which ngspice does not finish at ss_cold.
 margins: venv netlist layout extracted
 	signoff sim $(CONFIG) loop_fda loop_ni --schematic --out build/margins/schematic
-	signoff sim $(CONFIG) loop_fda loop_ni $(OWN_VARS:%=-D %=) --out build/margins/signoff
+	signoff sim $(CONFIG) loop_fda loop_ni $(MOS_VARS:%=-D %=) --out build/margins/signoff
 	signoff sim $(CONFIG) loop_fda loop_ni --out build/margins/own
 	$(PYTHON) -m albis.records margins build/margins runs/margins.md
 

@@ -345,8 +345,9 @@ def margins(folder, out):
     lines = ["# Phase margins and extraction", "",
              f"Made by `make margins` on {stamp()}, with `signoff sim signoff/albis.toml loop_fda loop_ni` "
              "on three netlists of the drawn leaves: their schematics (`--schematic`), signoff's "
-             "extraction, which sets pre_layout=0 on every finger (each leaf's variable emptied), and the "
-             "project's extraction, signoff's netlist with each device's fingers merged and pre_layout=1, "
+             "extraction of the leaves with MOS, which sets pre_layout=0 on every finger (their variables "
+             "emptied, the networks on the project's extraction), and the project's extraction, signoff's "
+             "netlist with each device's fingers merged, pre_layout=1 and floating nets at 1e12 Ohm, "
              f"which every row simulates ({netlists()}). Margins in deg.", "",
              "| Row | Netlist | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for row, bench, name in MARGINS:

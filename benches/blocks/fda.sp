@@ -61,10 +61,13 @@ cload3p outp3 0 0.5p
 cload3n outn3 0 0.5p
 cwire3p outp3 0 100f
 cwire3n outn3 0 100f
-vhold hold 0 pwl(0 0 {thold} 0 {thold+10n} 1 {trelease} 1 {trelease+10n} 0)
-shold3p vdd3 outp3 hold 0 hold
-shold3n vdd3 outn3 hold 0 hold
-.model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12
+* The pull is a conductance of 0.1 S with smooth 100 ns edges, since ngspice
+* stalled on the edge of a switch at ff_cold_wcs with the networks drawn.
+.func edge(x) {x < 0 ? 0 : (x > 1 ? 1 : x * x * (3 - 2 * x))}
+.func held(t) {edge((t - thold) / 0.1u) * edge((trelease + 0.1u - t) / 0.1u)}
+bhold hold 0 v = held(time)
+bhold3p vdd3 outp3 i = 0.1 * held(time) * (v(vdd3) - v(outp3))
+bhold3n vdd3 outn3 i = 0.1 * held(time) * (v(vdd3) - v(outn3))
 
 * ramp copy, supply and bias current from zero in 10 us
 vdd4 vdd4 0 pwl(0 0 10u {vdd})

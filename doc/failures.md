@@ -59,6 +59,8 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 **Testbenches out of time with albis_ni extracted.** signoff's extraction gives every finger its own instance, 236 in each albis_ni against 30 devices in its schematic. With both stages drawn, the first sign-off run timed out in the start-up and four-channel testbenches at every corner and in loop_fda at ss_cold, and its spec check took 21 minutes. The project's extraction now merges each device's fingers into one instance with ng, as the schematic gives it, and the whole sign-off run takes 3.5 minutes on 8 cores.
 
+**Block testbench of albis_fda stalled at ff_cold_wcs with the networks drawn.** Its release copy held the outputs at VDD through ideal switches with 10 ns edges, and with albis_fda_rnet drawn the transient stopped with 'timestep too small' 6 ns after the hold began. The hold is now a 0.1 S conductance with smooth 100 ns edges, as in the converter's hold, and the copy settles 0.20 us after release at ff_cold_wcs and 0.19 us at tt.
+
 **Start-up operating point failed at tt with every leaf drawn.** The supply-ramp case began with an operating point at which every source but the pins is at 0 V, so the pins back-power VDD to about 0.73 V through the networks and the output devices. With every leaf drawn that point no longer converged at tt: gmin stepping, source stepping and the transient operating point all failed, with NaN on every node, and neither more iterations, other gmin and pivot settings, KLU nor node sets helped. It converged again with the earlier schematic of albis_bias_ref alone, whose mirror had two fingers a device instead of four, so the point sits on the edge of what Newton's method finds here rather than in one cell. The ramp case now starts from rest with every node at 0 V (uic) and the pins driven from the first step, which still carries the back-powered supply through the ramp. It settles in 12.5 us at tt and 13.9 us at ss_cold.
 
 **Testbenches seven times slower with the networks drawn.** Magic extracts the body of every rppd unit as a net of its own, joined to the rest only through capacitance, and signoff's netlist holds each such net to ground through 1e15 Ohm. The drawn albis_fda_rnet brought 109 of them into the converter. At that conductance, far below gmin, the matrix is so ill-conditioned that the ac testbench at tt took 14.6 s instead of 1.9 s, and the first sign-off run with every leaf drawn spent 22 minutes in its spec check and timed out in inl and noise at ss_cold. The project's extraction now holds the floating nets at 1e12 Ohm, gmin's level, which gave the same gain and bandwidth to six digits. The body capacitance itself is kept, so signoff still accepts the file against Magic's wiring.
