@@ -40,17 +40,6 @@ interp alias {} albis_bias_out::rect {} layout::paint_box
 
 interp alias {} albis_bias_out::via {} layout::later
 
-# Contacts and finger gates of a common-source row with a dummy at each end
-proc albis_bias_out::mirror_row {units source gate} {
-    set contacts [list $source $source]
-    foreach drain $units {
-        lappend contacts $drain $source
-    }
-    lappend contacts $source
-    set gates [list $source {*}[lrepeat [expr {2 * [llength $units]}] $gate] $source]
-    return [list $contacts $gates]
-}
-
 # Every device: name, x, y, w, l, gate side, contacts, gates
 proc albis_bias_out::devices {} {
     variable geometry
@@ -60,7 +49,7 @@ proc albis_bias_out::devices {} {
     variable cascodes
     set axis [dict get $geometry axis]
 
-    lassign [mirror_row $units VDD PBIAS] contacts gates
+    lassign [layout::common_source $units VDD PBIAS] contacts gates
     lassign $mirror w l
     set list [list [list mirror [dict get $geometry mirror_x] [dict get $geometry mirror_y] \
         $w $l bottom $contacts $gates]]

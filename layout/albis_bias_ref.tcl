@@ -71,17 +71,6 @@ proc albis_bias_ref::height {} {
     return [expr {$nring_top - 1.0 + $cap_size + 1.2 + 2.0}]
 }
 
-# Contacts and finger gates of a common-source row with a dummy at each end
-proc albis_bias_ref::mirror_row {units source gate} {
-    set contacts [list $source $source]
-    foreach drain $units {
-        lappend contacts $drain $source
-    }
-    lappend contacts $source
-    set gates [list $source {*}[lrepeat [expr {2 * [llength $units]}] $gate] $source]
-    return [list $contacts $gates]
-}
-
 # Every device: name, type, x, y, w, l, gate side, contacts, gates
 proc albis_bias_ref::devices {} {
     variable mirror_row
@@ -92,7 +81,7 @@ proc albis_bias_ref::devices {} {
     variable pmos
     set axis [axis]
 
-    lassign [mirror_row $units VSS NBIAS] contacts gates
+    lassign [layout::common_source $units VSS NBIAS] contacts gates
     lassign $mirror_row y w l side
     set x [expr {$axis - (0.3 + [llength $gates] * [layout::pitch $l]) / 2.0}]
     set list [list [list mirror nmos $x $y $w $l $side $contacts $gates]]

@@ -115,6 +115,18 @@ proc layout::place {name generator x y orient args} {
     select clear
 }
 
+# Contacts and finger gates of a common-source row of finger pairs with a dummy at each end
+# Each pair shares its drain, named in units, and the dummies are tied to the source.
+proc layout::common_source {units source gate} {
+    set contacts [list $source $source]
+    foreach drain $units {
+        lappend contacts $drain $source
+    }
+    lappend contacts $source
+    set gates [list $source {*}[lrepeat [expr {2 * [llength $units]}] $gate] $source]
+    return [list $contacts $gates]
+}
+
 # Finger pitch of a MOS of gate length l
 proc layout::pitch {l} {
     return [expr {$l + 0.38}]

@@ -121,17 +121,6 @@ interp alias {} ni_nmos::rect {} layout::paint_box
 
 interp alias {} ni_nmos::via {} layout::later
 
-# Contacts and gates of a row of sources on VSS, a dummy finger at each end
-proc ni_nmos::common_source {slots gate} {
-    set contacts {VSS VSS}
-    foreach drain $slots {
-        lappend contacts $drain VSS
-    }
-    lappend contacts VSS
-    set gates [list VSS {*}[lrepeat [expr {2 * [llength $slots]}] $gate] VSS]
-    return [list $contacts $gates]
-}
-
 # Cascode islands about the axis: name, x, contacts, gates
 proc ni_nmos::cascode_islands {} {
     variable axis
@@ -179,12 +168,12 @@ proc ni_nmos::devices {} {
     variable mirror_slots
     variable small
 
-    lassign [common_source $sink_slots IB] contacts gates
+    lassign [layout::common_source $sink_slots VSS IB] contacts gates
     lassign $sink_row y w l side tie
     set x [expr {$axis - (0.3 + [llength $gates] * [layout::pitch $l]) / 2.0}]
     set list [list [list sinks $x $y $w $l $side $tie $contacts $gates]]
 
-    lassign [common_source $mirror_slots IB] contacts gates
+    lassign [layout::common_source $mirror_slots VSS IB] contacts gates
     lassign $mirror_row y w l side tie
     lappend list [list mirror $x $y $w $l $side $tie $contacts $gates]
 
