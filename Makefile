@@ -143,7 +143,7 @@ margins: venv netlist layout extracted
 typ: venv netlist layout extracted
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) -m albis.plot $(RUNS)/pulse/tt/pulse.raw doc/typ_pulse.png \
-	  --title "ALBIS, 0.35 V pulse, tt, extracted albis_fda and albis_ni (make typ)"
+	  --title "ALBIS, 0.35 V pulse, tt, every leaf extracted (make typ)"
 
 # The datasheet's curves at tt. Pulses other than 0.35 V miss the function rows
 # and exit 1, and so may the noise bench on its stretch row: read the figures.

@@ -160,7 +160,8 @@ def write(args):
         raise ValueError("runs/corners.md does not hold the last sign-off run's table: run make corners")
     run = f"`signoff run {args.config}`, {corners_stamp[corners_stamp.index(' on ') + 4:]} (runs/corners.md)"
     records = {name: record(args.runs / f"{name}.md", table=name != "crossings") for name in
-               ("mismatch", "hold", "crossings", "linearity", "quad_mismatch", "crosstalk", "curves", "margins")}
+               ("mismatch", "mismatch_two_leaves_drawn", "hold", "crossings", "linearity", "quad_mismatch",
+                "crosstalk", "curves", "margins", "layout")}
 
     def stamp(name):
         text = records[name][0]
@@ -283,6 +284,11 @@ def write(args):
         "",
         *markdown(records["mismatch"][1][0]),
         "",
+        "Before the networks and the bias were drawn, with albis_fda and albis_ni extracted and the other leaves "
+        f"as schematics, the same run gave ({stamp('mismatch_two_leaves_drawn')}, runs/mismatch_two_leaves_drawn.md):",
+        "",
+        *markdown(records["mismatch_two_leaves_drawn"][1][0]),
+        "",
         *markdown(records["hold"][1][0]),
         "",
         "## Behavioural model",
@@ -319,10 +325,15 @@ def write(args):
         "",
         "## Layout",
         "",
-        "The amplifier core albis_fda and the non-inverting stage albis_ni are drawn. Every row simulates the "
-        "project's extraction of both (make extracted): signoff's extracted netlist with the kit's pre-layout gate "
-        "capacitance restored on every MOS, because Magic's capacitance-only extraction does not return the "
-        "gate-to-contact coupling that signoff's setting (pre_layout=0) leaves to it. The other blocks are schematics.",
+        "Every leaf is drawn by a Magic Tcl script on the shared helpers of layout/common.tcl, and every row "
+        "simulates the project's extraction of all six (make extracted). That is signoff's extracted netlist with "
+        "each device's fingers merged into one instance and the kit's pre-layout gate capacitance restored on every "
+        "MOS, because Magic's capacitance-only extraction does not return the gate-to-contact coupling that "
+        "signoff's setting (pre_layout=0) leaves to it. The floating nets that Magic makes of the rppd bodies are "
+        "held at 1e12 Ohm. The channel that joins the leaves is not drawn yet, so each net between two leaves "
+        f"carries an estimated 100 fF. The leaves as drawn ({stamp('layout')}, runs/layout.md):",
+        "",
+        *markdown(records["layout"][1][0]),
         "",
         "![albis_fda, drawn by layout/albis_fda.tcl (make layout)](albis_fda_layout.png)",
         "",
@@ -331,11 +342,40 @@ def write(args):
         "input pair is common-centroid over two rows with dummies. Each Miller capacitor has its bottom plate on "
         "its output.",
         "",
+        "![albis_fda_rnet, drawn by layout/albis_fda_rnet.tcl (make layout)](albis_fda_rnet_layout.png)",
+        "",
+        "Resistor ratios set the gain and both baselines, so every resistor of the FDA's network is a chain of rppd "
+        "units of one size, 2 x 7.47 um and 1 kOhm each. The gain resistors R1 to R4 (19 units) share the bottom "
+        "row, in which every resistor's centroid falls on the vertical axis and R3 mirrors R4. The sense and "
+        "divider resistors R5 to R8 (80 units) fill the four top rows, which alternate a pattern and its mirror "
+        "image so that each pair shares a centroid. Every row ends in a dummy unit tied to VSS. The lead "
+        "capacitors C3 and C4 and the sense capacitors C5 and C6 sit between the arrays as mirrored pairs with "
+        "their bottom plates on OUTN and OUTP, and SUMP and SUMN leave the bottom edge beside the axis.",
+        "",
         "![albis_ni, drawn by layout/albis_ni.tcl (make layout)](albis_ni_layout.png)",
         "",
         "albis_ni is one column: the input pair in its own n-well on TAIL, the NMOS half, the PMOS half, the "
         "nulling resistors and the two Miller capacitors, whose bottom plates sit on OUT. The input pair, fold "
         "sinks, cascodes and mirror are common-centroid rows with dummies, each group in its own guard ring.",
+        "",
+        "![albis_ni_rnet, drawn by layout/albis_ni_rnet.tcl (make layout)](albis_ni_rnet_layout.png)",
+        "",
+        "RF and RG of each non-inverting stage are four units of 4 x 15.16 um each, interdigitated in one row as "
+        "dummy, A B B A A B B A, dummy, so both have their centroid at the row's middle.",
+        "",
+        "![albis_bias_ref, drawn by layout/albis_bias_ref.tcl (make layout)](albis_bias_ref_layout.png)",
+        "",
+        "In albis_bias_ref the NMOS mirror MN1 to MN3 is one common-centroid row, in pairs of fingers MN2 MN3 MN1 "
+        "MN1 MN3 MN2, with dummies at both ends and the cascodes in a row above. MP1 is drawn with the finger "
+        "shape and orientation of MP2 to MP4 in albis_bias_out, since the amplifiers' currents are set by the "
+        "ratio across the two cells. CD1 and CD2 sit above the PMOS devices whose gates they hold, with their "
+        "bottom plates on VDD.",
+        "",
+        "![albis_bias_out, drawn by layout/albis_bias_out.tcl (make layout)](albis_bias_out_layout.png)",
+        "",
+        "In albis_bias_out MP2 to MP4 form one common-centroid row, in pairs of fingers MP3 MP4 MP2 MP2 MP4 MP3, "
+        "with dummies on VDD at both ends, under the row of cascodes. IB_FDA leaves the middle of the top edge and "
+        "IB_NIP and IB_NIN the sides, toward the amplifiers that they feed.",
         "",
         "## What is not met",
         "",

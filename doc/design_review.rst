@@ -204,15 +204,18 @@ in ``signoff/albis.toml``; row pm_ni is locked in ``signoff/albis_ni.limits.toml
      - A planted circuit fault that patches a drawn leaf's schematic no longer
        reaches the simulation, which runs the leaf's extraction.
      - high
-     - ni_nulling_bypassed is drawn into albis_ni: one patch moves both
-       capacitors' TopMetal1 tabs onto the lower resistor heads (GP and GN) in
-       ``layout/albis_ni.tcl`` and makes the same change in the schematic, and
-       its build (``make build/extracted/albis_ni.kit.spice``) redraws and
-       re-extracts the cell. DRC and LVS pass under the patch. lead_caps_out
-       and input_resistor_length patch albis_fda_rnet, which is still a
-       schematic.
-     - signoff's faults check: pm_nip 45.2 to 49.2 deg with the fault at the
-       four corners, against 60.6 deg or more without it.
+     - Each circuit fault is a slip drawn into its leaf, and one patch changes
+       the schematic and the layout script together. ni_nulling_bypassed moves
+       both capacitors' TopMetal1 tabs onto the lower resistor heads (GP and GN)
+       of albis_ni. lead_caps_out leaves the lead capacitor pair C3 and C4 out
+       of albis_fda_rnet, and input_resistor_length draws R1 with five unit
+       segments instead of four. Each build (``make
+       build/extracted/CELL.kit.spice``) redraws and re-extracts its leaf with
+       relative paths. DRC and LVS pass under every patch.
+     - signoff's faults check at every corner, with every leaf drawn: pm_nip
+       45.2 to 49.2 deg under ni_nulling_bypassed (60.3 deg or more without
+       it), pm_fda 43.2 to 48.8 deg under lead_caps_out (57.4 deg or more), and
+       gain 1.714 to 1.758 under input_resistor_length (1.967 to 2.026).
    * - 19
      - signoff's extraction makes every finger an instance (497 in albis_fda, 236
        in each albis_ni), so drawing more leaves drives CI past 30 minutes. A

@@ -16,7 +16,7 @@ A fully differential amplifier (FDA) at unity gain splits the pulse around an in
 
 albis_quad places four channels on one bias reference, one IREF, shared VBLP and VBLN pins routed as a star, and one supply, with an INREF pin for each channel. A behavioural model in Verilog-A (model/albis.va), fitted to the transistors at each corner, carries the records that are too long for them.
 
-![OUTP, OUTN and the front-end source for a 0.35 V pulse at tt, with the extracted albis_fda (make typ)](doc/typ_pulse.png)
+![OUTP, OUTN and the front-end source for a 0.35 V pulse at tt, with every leaf extracted (make typ)](doc/typ_pulse.png)
 
 ## Results
 
@@ -49,19 +49,26 @@ From `signoff run signoff/albis.toml`, 2026-12-22, commit 29bd00e (runs/corners.
 
 <!-- end of results table -->
 
-The drawn core alone (`signoff run signoff/albis_fda.toml`, with its network and both non-inverting stages as the load) is held to its differential phase margin, and the drawn non-inverting stage alone (`signoff run signoff/albis_ni.toml`) to the smaller margin of its two instances. Both pass DRC and LVS. Open items are listed in signoff/pending.
+Each drawn leaf also has a configuration of its own (signoff/CELL.toml) with DRC, LVS, its extraction and one locked row on that leaf, simulated with the other leaves as plain netlists. The core (albis_fda.toml) is held to its differential phase margin, the non-inverting stage (albis_ni.toml) to the smaller margin of its two instances, the two networks to the converter's gain, and the two bias cells to the converter's step for a 0.35 V pulse. Open items are listed in signoff/pending.
 
 ## Layout
 
-Two leaf cells are drawn, each by a Magic Tcl script on the shared helpers of layout/common.tcl. Every row above simulates the project's extraction of both (`make extracted`): the netlist that `signoff extract` writes, with the kit's pre-layout gate capacitance restored on every MOS (pre_layout=1). signoff's own netlist sets pre_layout=0, which leaves out the gate-to-contact coupling that Magic's capacitance-only extraction does not return, and read about 8 deg more phase margin than the devices allow.
+Every leaf is drawn, each by a Magic Tcl script on the shared helpers of layout/common.tcl, and every row above simulates the project's extraction of all six (`make extracted`). That is the netlist that `signoff extract` writes, with each device's fingers merged into one instance and the kit's pre-layout gate capacitance restored on every MOS (pre_layout=1). signoff's own netlist sets pre_layout=0, which leaves out the gate-to-contact coupling that Magic's capacitance-only extraction does not return, and read about 8 deg more phase margin than the devices allow. The channel that joins the leaves is not drawn yet, so spice/albis.spice carries 100 fF of estimated wiring on each net between them.
+
+| Leaf | Size (um) | Area (um2) | Wiring (fF) | Drawn as |
+|---|---|---|---|---|
+| albis_fda | 295.1 x 210.4 | 62,103 | 2,962 | output stages mirrored about a vertical axis, common-centroid input pair and fold stage on the axis, bias and servo below |
+| albis_fda_rnet | 69.3 x 130.2 | 9,026 | 588 | 99 rppd units of 1 kOhm in a gain row and four sense rows, common-centroid with end dummies, lead and sense capacitors as mirrored pairs |
+| albis_ni | 84.0 x 158.7 | 13,331 | 726 | one column of common-centroid groups in their own rings, Miller capacitors on top |
+| albis_ni_rnet | 53.8 x 24.7 | 1,328 | 91 | RF and RG interdigitated in one row of 4 kOhm each with end dummies |
+| albis_bias_ref | 75.5 x 70.4 | 5,319 | 141 | common-centroid NMOS mirror row with dummies, MP1 drawn as MP2 to MP4, CD1 and CD2 beside the PMOS devices |
+| albis_bias_out | 71.6 x 26.9 | 1,929 | 69 | common-centroid row of MP2 to MP4 with dummies under the cascodes |
+
+The sizes, areas and wiring come from `make extract` (runs/layout.md), the wiring being the capacitance of each leaf's own extraction. The datasheet shows every layout and what each holds.
 
 ![albis_fda, drawn by layout/albis_fda.tcl (make layout)](doc/albis_fda_layout.png)
 
-albis_fda is 295 x 210 um (62,100 um2, from signoff's area figure) with 2,962 fF of extracted wiring capacitance. The output stages with their Miller capacitors sit left (OUTP) and right (OUTN) of a vertical axis, the input pair above the fold stage on that axis, and the bias, CMFB and common-mode servo below. The input pair is common-centroid over two rows with dummies, and the fold sinks, CMFB sinks and their mirrors are interdigitated in common-centroid rows. Each Miller capacitor has its Metal5 bottom plate on its output and its top plate on the nulling resistor. Each subcell has its own guard ring, and the top cell wires them on Metal4 and Metal5.
-
-![albis_ni, drawn by layout/albis_ni.tcl (make layout)](doc/albis_ni_layout.png)
-
-albis_ni is 84 x 159 um (13,300 um2) with 726 fF of extracted wiring capacitance, and both non-inverting stages use it. From the bottom, the column holds the input pair with its tail, the NMOS half (fold sinks, cascodes, output NMOS and bias), the PMOS half (mirror, cascodes, class-AB control, output PMOS and bias), the nulling resistors and the two Miller capacitors, whose bottom plates sit on OUT. The input pair is common-centroid over two rows in its own n-well on TAIL, and the fold sinks, cascodes and mirror are common-centroid rows with dummies, each group in its own guard ring.
+![albis_fda_rnet, drawn by layout/albis_fda_rnet.tcl (make layout)](doc/albis_fda_rnet_layout.png)
 
 ## Use
 
@@ -69,8 +76,8 @@ You need ngspice 45, xschem, Magic 8.3, OpenVAF, the IHP SG13G2 kit under `$PDK_
 
 ```
 make typ         # the converter with a 0.35 V, 250 ns peaking pulse at tt, its figures and doc/typ_pulse.png
-make layout      # albis_fda and albis_ni drawn to build/layout and their pictures in doc/
-make extract     # DRC and LVS of both drawn cells, and the project's extractions in build/extracted
+make layout      # every leaf drawn to build/layout, and their pictures in doc/
+make extract     # DRC, LVS and wiring of every leaf (runs/layout.md), and the project's extractions in build/extracted
 make model       # model/albis.va compiled by OpenVAF, then fitted to the transistors at CORNER (tt)
 make linearity   # with the model at tt and ss_cold: the full linearity sweep and a pile-up record
 make datasheet   # doc/datasheet.md and the results table above, from the last make corners and runs/
@@ -79,7 +86,7 @@ make test        # pytest on the measurement code, then signoff run on every con
 
 `make pulse AMP=0.7 CORNER=ss_cold` runs the pulse testbench at any amplitude and corner. Since the pulse rows expect 0.35 V, read its figures rather than its exit status. `make netlist` writes each leaf cell's netlist to build/netlist with xschem. The block testbenches, the gm/ID sweep and the crossing corners live in benches/blocks.toml: `make blocks CORNER=ss_cold` runs the three block testbenches, and `make gmid` writes the gm/ID tables of the hv MOS devices that sized the input pairs to build/gmid.
 
-The records in runs/ are remade by `make corners` (every row at every corner, about 4 minutes on 8 cores), `make margins` (the four phase margins on the schematics, on signoff's extraction and on the project's), `make mismatch` (400 runs), `make hold` (120 runs), `make crossings` (64 runs, `make -j8 crossings` runs the testbenches side by side), `make linearity`, `make curves` (the datasheet's pulse, frequency and noise curves at tt), `make crosstalk` (the four channels against the baseline pins' decoupling) and `make quad-mismatch` (60 four-channel runs). Each target exits with an error on any failure except a missed row, which it records.
+The records in runs/ are remade by `make corners` (every row at every corner, about 5 minutes on 8 cores), `make margins` (the four phase margins on the schematics, on signoff's extraction and on the project's), `make mismatch` (400 runs), `make hold` (120 runs), `make crossings` (64 runs, `make -j8 crossings` runs the testbenches side by side), `make linearity`, `make curves` (the datasheet's pulse, frequency and noise curves at tt), `make crosstalk` (the four channels against the baseline pins' decoupling) and `make quad-mismatch` (60 four-channel runs). Each target exits with an error on any failure except a missed row, which it records.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and CI accepts it while the specification is being built.
 
@@ -90,7 +97,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | xschem/ | leaf cells albis_bias_ref, albis_bias_out, albis_fda, albis_fda_rnet, albis_ni, albis_ni_rnet and their symbols (made by `make symbols`) |
 | spice/ | albis.spice: one channel (albis_channel), the converter (albis) and the four-channel albis_quad above the leaf cells, with 100 fF of wiring on each net between blocks |
 | model/ | albis.va, the converter's behavioural model in Verilog-A, and albis_model.spice, which gives it the converter's pins |
-| layout/ | the Magic Tcl scripts of albis_fda and albis_ni and their subcells on the helpers of common.tcl, the EXTBlock fix for rppd, the kit's gate capacitance in the extracted netlists (kit_gate_cap.py) and the layout picture |
+| layout/ | the Magic Tcl script of every leaf (albis_fda and albis_ni with their subcells) on the helpers of common.tcl, the EXTBlock fix for rppd, the project's extraction (own_extraction.py) and the layout picture |
 | benches/ | the converter's testbenches and their shared fixtures, block testbenches in benches/blocks/, and benches/blocks.toml |
 | albis/ | peak finding, INL fit, noise integration, the model's fit, linearity and pile-up, gm/ID tables, records of runs, plots and the datasheet's generator |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
