@@ -1,6 +1,6 @@
 # Crossings
 
-Made by `make crossings` on 2026-12-22, commit cf68953, with `signoff sim benches/blocks.toml BENCH --corner CORNER` on the netlists that signoff/albis.toml simulates. The corners are defined in benches/blocks.toml. Each section holds what signoff printed for one testbench: its figures at each crossing and whether the specification's rows that use them were met there. An exit status of 1 means that a row was missed.
+Made by `make crossings` on 2026-12-22, commit 95df94a, with `signoff sim benches/blocks.toml BENCH --corner CORNER` on the netlists that signoff/albis.toml simulates. The corners are defined in benches/blocks.toml. Each section holds what signoff printed for one testbench: its figures at each crossing and whether the specification's rows that use them were met there. An exit status of 1 means that a row was missed.
 
 ## ac
 
@@ -96,35 +96,35 @@ Not a sign-off. Configured netlists; runs in build/signoff/albis_blocks.sim.bloc
 
 ```
 == ss_cold_bcs
-block_fda ss_cold_bcs: iq=-0.00097913, vop=1.2, von=1.2, vdiff0=-2.4755e-07, vdiffmax=0.34425, iq_ma=0.97913, vocm=1.2, vocm_error_mv=-0.0245, vdiff_offset_mv=-0.00024755, vdiff_peak=0.34425, tset3=1.6196e-06, released=1.505e-06, settle_release_us=0.11457, tset4=1.1913e-05, settle_ramp_us=11.913, gain_100k=0.98262..0.98262, f3db=3.1502e+07, f3db_mhz=31.502, fc_dm=2.3067e+07, ph_dm=-123.71, fc_cm=6.6418e+06, ph_cm=-122.63, loop_dm_db=88.773, pm_dm_deg=56.292, fc_dm_mhz=23.067, loop_cm_db=122.48, pm_cm_deg=57.369, fc_cm_mhz=6.6418
+block_fda ss_cold_bcs: iq=-0.00097913, vop=1.2, von=1.2, vdiff0=-2.4755e-07, vdiffmax=0.34424, iq_ma=0.97913, vocm=1.2, vocm_error_mv=-0.0245, vdiff_offset_mv=-0.00024755, vdiff_peak=0.34424, tset3=1.7202e-06, released=1.55e-06, settle_release_us=0.17018, tset4=1.1913e-05, settle_ramp_us=11.913, gain_100k=0.98262..0.98262, f3db=3.1502e+07, f3db_mhz=31.502, fc_dm=2.3067e+07, ph_dm=-123.71, fc_cm=6.6418e+06, ph_cm=-122.63, loop_dm_db=88.773, pm_dm_deg=56.292, fc_dm_mhz=23.067, loop_cm_db=122.48, pm_cm_deg=57.369, fc_cm_mhz=6.6418
 Not a sign-off. Configured netlists; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == ff_cold
-block_fda ff_cold: iq=-0.0010237, vop=1.2, von=1.2, vdiff0=-1.4033e-07, vdiffmax=0.34425, iq_ma=1.0237, vocm=1.2, vocm_error_mv=-0.014, vdiff_offset_mv=-0.00014033, vdiff_peak=0.34425, tset3=1.6351e-06, released=1.505e-06, settle_release_us=0.13009, tset4=7.1355e-06, settle_ramp_us=7.1355, gain_100k=0.98262, f3db=3.17e+07, f3db_mhz=31.7, fc_dm=2.3715e+07, ph_dm=-123.15, fc_cm=6.7979e+06, ph_cm=-123.09, loop_dm_db=89.496, pm_dm_deg=56.846, fc_dm_mhz=23.715, loop_cm_db=123.43, pm_cm_deg=56.907, fc_cm_mhz=6.7979
+block_fda ff_cold: iq=-0.0010237, vop=1.2, von=1.2, vdiff0=-1.4033e-07, vdiffmax=0.34425, iq_ma=1.0237, vocm=1.2, vocm_error_mv=-0.014, vdiff_offset_mv=-0.00014033, vdiff_peak=0.34425, tset3=1.7394e-06, released=1.55e-06, settle_release_us=0.18935, tset4=7.1355e-06, settle_ramp_us=7.1355, gain_100k=0.98262, f3db=3.17e+07, f3db_mhz=31.7, fc_dm=2.3715e+07, ph_dm=-123.15, fc_cm=6.7979e+06, ph_cm=-123.09, loop_dm_db=89.496, pm_dm_deg=56.846, fc_dm_mhz=23.715, loop_cm_db=123.43, pm_cm_deg=56.907, fc_cm_mhz=6.7979
 Not a sign-off. Configured netlists; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == ff_cold_wcs
-block_fda ff_cold_wcs: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.006e-06, timestep = 5e-21: trouble with node "vdd4#branch", tran simulation(s) aborted; see build/signoff/albis_blocks.sim.block_fda/spec/block_fda/ff_cold_wcs/run.log
+block_fda ff_cold_wcs: iq=-0.0010235, vop=1.2, von=1.2, vdiff0=1.3449e-07, vdiffmax=0.3544, iq_ma=1.0235, vocm=1.2, vocm_error_mv=-0.015, vdiff_offset_mv=0.00013449, vdiff_peak=0.3544, tset3=1.7532e-06, released=1.55e-06, settle_release_us=0.20316, tset4=1.0459e-05, settle_ramp_us=10.459, gain_100k=1.0119..1.0119, f3db=2.284e+07, f3db_mhz=22.84, fc_dm=2.0183e+07, ph_dm=-113.27, fc_cm=5.6671e+06, ph_cm=-117.58, loop_dm_db=88.621, pm_dm_deg=66.733, fc_dm_mhz=20.183, loop_cm_db=121.21, pm_cm_deg=62.416, fc_cm_mhz=5.6671
 Not a sign-off. Configured netlists; runs in build/signoff/albis_blocks.sim.block_fda/spec
-== exit 1
+== exit 0
 == ff_hot_low
-block_fda ff_hot_low: iq=-0.0010042, vop=1.2, von=1.2, vdiff0=-2.997e-07, vdiffmax=0.34516, iq_ma=1.0042, vocm=1.2, vocm_error_mv=-0.0355, vdiff_offset_mv=-0.0002997, vdiff_peak=0.34516, tset3=1.6398e-06, released=1.505e-06, settle_release_us=0.13481, tset4=1.1287e-05, settle_ramp_us=11.287, gain_100k=0.98505..0.98505, f3db=2.7152e+07, f3db_mhz=27.152, fc_dm=1.88e+07, ph_dm=-123.15, fc_cm=5.5898e+06, ph_cm=-122.28, loop_dm_db=83.868, pm_dm_deg=56.849, fc_dm_mhz=18.8, loop_cm_db=116.47, pm_cm_deg=57.716, fc_cm_mhz=5.5898
+block_fda ff_hot_low: iq=-0.0010042, vop=1.2, von=1.2, vdiff0=-2.997e-07, vdiffmax=0.34513, iq_ma=1.0042, vocm=1.2, vocm_error_mv=-0.0355, vdiff_offset_mv=-0.0002997, vdiff_peak=0.34513, tset3=1.7379e-06, released=1.55e-06, settle_release_us=0.18789, tset4=1.1287e-05, settle_ramp_us=11.287, gain_100k=0.98505..0.98505, f3db=2.7152e+07, f3db_mhz=27.152, fc_dm=1.88e+07, ph_dm=-123.15, fc_cm=5.5898e+06, ph_cm=-122.28, loop_dm_db=83.868, pm_dm_deg=56.849, fc_dm_mhz=18.8, loop_cm_db=116.47, pm_cm_deg=57.716, fc_cm_mhz=5.5898
 Not a sign-off. Configured netlists; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == sf_cold
-block_fda sf_cold: iq=-0.00098693, vop=1.2, von=1.2, vdiff0=2.1098e-07, vdiffmax=0.35441, iq_ma=0.98693, vocm=1.2, vocm_error_mv=-0.023, vdiff_offset_mv=0.00021098, vdiff_peak=0.35441, tset3=1.6271e-06, released=1.505e-06, settle_release_us=0.12209, tset4=1.2039e-05, settle_ramp_us=12.039, gain_100k=1.0119..1.0119, f3db=2.2867e+07, f3db_mhz=22.867, fc_dm=1.9762e+07, ph_dm=-114.44, fc_cm=5.6716e+06, ph_cm=-117.81, loop_dm_db=88.406, pm_dm_deg=65.563, fc_dm_mhz=19.762, loop_cm_db=120.76, pm_cm_deg=62.186, fc_cm_mhz=5.6716
+block_fda sf_cold: iq=-0.00098693, vop=1.2, von=1.2, vdiff0=2.1098e-07, vdiffmax=0.35441, iq_ma=0.98693, vocm=1.2, vocm_error_mv=-0.023, vdiff_offset_mv=0.00021098, vdiff_peak=0.35441, tset3=1.7335e-06, released=1.55e-06, settle_release_us=0.18348, tset4=1.2039e-05, settle_ramp_us=12.039, gain_100k=1.0119..1.0119, f3db=2.2867e+07, f3db_mhz=22.867, fc_dm=1.9762e+07, ph_dm=-114.44, fc_cm=5.6716e+06, ph_cm=-117.81, loop_dm_db=88.406, pm_dm_deg=65.563, fc_dm_mhz=19.762, loop_cm_db=120.76, pm_cm_deg=62.186, fc_cm_mhz=5.6716
 Not a sign-off. Configured netlists; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == sf_hot
-block_fda sf_hot: iq=-0.001017, vop=1.2, von=1.2, vdiff0=-1.9499e-07, vdiffmax=0.34513, iq_ma=1.017, vocm=1.2, vocm_error_mv=-0.023, vdiff_offset_mv=-0.00019499, vdiff_peak=0.34513, tset3=1.6471e-06, released=1.505e-06, settle_release_us=0.14209, tset4=1.0467e-05, settle_ramp_us=10.467, gain_100k=0.98506..0.98506, f3db=2.7496e+07, f3db_mhz=27.496, fc_dm=1.9024e+07, ph_dm=-123.2, fc_cm=5.5307e+06, ph_cm=-121.78, loop_dm_db=84.324, pm_dm_deg=56.797, fc_dm_mhz=19.024, loop_cm_db=116.4, pm_cm_deg=58.219, fc_cm_mhz=5.5307
+block_fda sf_hot: iq=-0.001017, vop=1.2, von=1.2, vdiff0=-1.9499e-07, vdiffmax=0.34513, iq_ma=1.017, vocm=1.2, vocm_error_mv=-0.023, vdiff_offset_mv=-0.00019499, vdiff_peak=0.34513, tset3=1.7485e-06, released=1.55e-06, settle_release_us=0.19851, tset4=1.0467e-05, settle_ramp_us=10.467, gain_100k=0.98506..0.98506, f3db=2.7496e+07, f3db_mhz=27.496, fc_dm=1.9024e+07, ph_dm=-123.2, fc_cm=5.5307e+06, ph_cm=-121.78, loop_dm_db=84.324, pm_dm_deg=56.797, fc_dm_mhz=19.024, loop_cm_db=116.4, pm_cm_deg=58.219, fc_cm_mhz=5.5307
 Not a sign-off. Configured netlists; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == fs_cold
-block_fda fs_cold: iq=-0.00098861, vop=1.2, von=1.2, vdiff0=2.1854e-07, vdiffmax=0.35437, iq_ma=0.98861, vocm=1.2, vocm_error_mv=-0.024, vdiff_offset_mv=0.00021854, vdiff_peak=0.35437, tset3=1.6296e-06, released=1.505e-06, settle_release_us=0.12462, tset4=1.2107e-05, settle_ramp_us=12.107, gain_100k=1.0119..1.0119, f3db=2.2621e+07, f3db_mhz=22.621, fc_dm=1.9757e+07, ph_dm=-113.47, fc_cm=5.5917e+06, ph_cm=-117.36, loop_dm_db=88.258, pm_dm_deg=66.533, fc_dm_mhz=19.757, loop_cm_db=120.91, pm_cm_deg=62.641, fc_cm_mhz=5.5916
+block_fda fs_cold: iq=-0.00098861, vop=1.2, von=1.2, vdiff0=2.1854e-07, vdiffmax=0.35437, iq_ma=0.98861, vocm=1.2, vocm_error_mv=-0.024, vdiff_offset_mv=0.00021854, vdiff_peak=0.35437, tset3=1.7337e-06, released=1.55e-06, settle_release_us=0.18371, tset4=1.2107e-05, settle_ramp_us=12.107, gain_100k=1.0119..1.0119, f3db=2.2621e+07, f3db_mhz=22.621, fc_dm=1.9757e+07, ph_dm=-113.47, fc_cm=5.5917e+06, ph_cm=-117.36, loop_dm_db=88.258, pm_dm_deg=66.533, fc_dm_mhz=19.757, loop_cm_db=120.91, pm_cm_deg=62.641, fc_cm_mhz=5.5916
 Not a sign-off. Configured netlists; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 == fs_hot
-block_fda fs_hot: iq=-0.0010189, vop=1.2, von=1.2, vdiff0=-1.8983e-07, vdiffmax=0.34509, iq_ma=1.0189, vocm=1.2, vocm_error_mv=-0.0225, vdiff_offset_mv=-0.00018983, vdiff_peak=0.34509, tset3=1.6479e-06, released=1.505e-06, settle_release_us=0.14291, tset4=1.045e-05, settle_ramp_us=10.45, gain_100k=0.98506..0.98506, f3db=2.7245e+07, f3db_mhz=27.245, fc_dm=1.8988e+07, ph_dm=-122.19, fc_cm=5.4442e+06, ph_cm=-121.15, loop_dm_db=84.23, pm_dm_deg=57.812, fc_dm_mhz=18.988, loop_cm_db=116.61, pm_cm_deg=58.847, fc_cm_mhz=5.4442
+block_fda fs_hot: iq=-0.0010189, vop=1.2, von=1.2, vdiff0=-1.8983e-07, vdiffmax=0.34512, iq_ma=1.0189, vocm=1.2, vocm_error_mv=-0.0225, vdiff_offset_mv=-0.00018983, vdiff_peak=0.34512, tset3=1.7501e-06, released=1.55e-06, settle_release_us=0.20014, tset4=1.045e-05, settle_ramp_us=10.45, gain_100k=0.98506..0.98506, f3db=2.7245e+07, f3db_mhz=27.245, fc_dm=1.8988e+07, ph_dm=-122.19, fc_cm=5.4442e+06, ph_cm=-121.15, loop_dm_db=84.23, pm_dm_deg=57.812, fc_dm_mhz=18.988, loop_cm_db=116.61, pm_cm_deg=58.847, fc_cm_mhz=5.4442
 Not a sign-off. Configured netlists; runs in build/signoff/albis_blocks.sim.block_fda/spec
 == exit 0
 ```
