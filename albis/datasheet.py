@@ -245,7 +245,7 @@ def write(args):
         f"and hot at the low supply. runs/crossings.md holds what each printed there ({stamp('crossings')}).",
         "",
         "The phase margins depend on the gate capacitance that the extracted netlist carries. They were run on the "
-        "schematics, on signoff's extraction (pre_layout=0 on every finger, which leaves out the gate-to-contact "
+        "schematics, on signoff's extraction of the leaves with MOS (pre_layout=0 on every finger, which leaves out the gate-to-contact "
         f"coupling) and on the project's extraction that the rows use ({stamp('margins')}, runs/margins.md):",
         "",
         *markdown(records["margins"][1][0]),

@@ -213,7 +213,7 @@ in ``signoff/albis.toml``; row pm_ni is locked in ``signoff/albis_ni.limits.toml
        build/extracted/CELL.kit.spice``) redraws and re-extracts its leaf with
        relative paths. DRC and LVS pass under every patch.
      - signoff's faults check at every corner, with every leaf drawn: pm_nip
-       45.2 to 49.2 deg under ni_nulling_bypassed (60.3 deg or more without
+       45.2 to 49.2 deg under ni_nulling_bypassed (60.5 deg or more without
        it), pm_fda 43.2 to 48.8 deg under lead_caps_out (57.4 deg or more), and
        gain 1.714 to 1.758 under input_resistor_length (1.967 to 2.026).
    * - 19

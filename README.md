@@ -24,28 +24,28 @@ The datasheet, doc/datasheet.md, gives the pins and their requirements, the spec
 
 <!-- results table: written by make datasheet (albis/datasheet.py) -->
 
-From `signoff run signoff/albis.toml`, 2026-12-22, commit 29bd00e (runs/corners.md). The full table, with the quad's rows, is in doc/datasheet.md.
+From `signoff run signoff/albis.toml`, 2026-12-22, commit cf68953 (runs/corners.md). The full table, with the quad's rows, is in doc/datasheet.md.
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Differential output step for a 0.35 V, 250 ns peaking pulse, typical corner | function_typ | at least 0.679, at most 0.721 V | 0.69922 V | tt | transistors, extracted albis_fda and albis_ni | met |
-| Differential output step for a 0.35 V, 250 ns peaking pulse | function | at least 0.679, at most 0.721 V | 0.68912 V | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| INL of peak output against input amplitude, 0 to 0.7 V at eight amplitudes, of 1.4 V full scale | inl | at most 0.5 % | 0.0044288 % | ss_hot | transistors, extracted albis_fda and albis_ni | met |
-| INL, stretch goal | inl_stretch | at most 0.1 % | 0.0044288 % | ss_hot | transistors, extracted albis_fda and albis_ni | met (stretch) |
-| Differential gain at 100 kHz from the front end's source voltage, 2.00 within 3% | gain | at least 1.94, at most 2.06 | 1.9669 | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| -3 dB bandwidth, IN to OUTP - OUTN | bandwidth | at least 8 MHz | 17.598 MHz | ss_hot | transistors, extracted albis_fda and albis_ni | met |
-| Differential output noise from 10 kHz to 10 MHz, from .noise | noise | at most 250 uV | 181.72 uV | ss_hot | transistors, extracted albis_fda and albis_ni | met |
-| Differential output noise, stretch goal | noise_stretch | at most 150 uV | 181.72 uV | ss_hot | transistors, extracted albis_fda and albis_ni | missed (stretch) |
-| Phase margin of the fully differential amplifier, differential loop | pm_fda | at least 50 deg | 57.994 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| Phase margin of the common-mode loop | pm_cm | at least 50 deg | 59.053 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| Phase margin of the non-inverting stage on OUTP | pm_nip | at least 50 deg | 60.598 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| Phase margin of the non-inverting stage on OUTN | pm_nin | at least 50 deg | 60.356 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| OUTP baseline against VBLP, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_p | at least -30, at most 30 mV | 13.095 mV | ff_hot, 3sigma of 30 samples | transistors, extracted albis_fda and albis_ni | met |
-| OUTN baseline against VBLN, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_n | at least -30, at most 30 mV | -14.513 mV | ff_hot, 3sigma of 30 samples | transistors, extracted albis_fda and albis_ni | met |
-| Supply power, quiescent | power | at most 16 mW | 8.2788 mW | tt | transistors, extracted albis_fda and albis_ni | met |
-| Time until both outputs stay within 30 mV of their set baselines: after a 10 us supply ramp, from outputs started at VDD, and after a pulse of twice full scale | startup | at most 20 us | 13.898 us | ss_hot | transistors, extracted albis_fda and albis_ni | met |
-| Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.18345 % | ff_hot | model against the extracted transistors | met |
-| Time from the release of outputs held at VDD for 0.5 us until both outputs stay within 30 mV of their set baselines | release | at most 1.5 us | 0.27214 us | ss_hot | transistors, extracted albis_fda and albis_ni | met |
+| Differential output step for a 0.35 V, 250 ns peaking pulse, typical corner | function_typ | at least 0.679, at most 0.721 V | 0.69928 V | tt | transistors, every leaf extracted | met |
+| Differential output step for a 0.35 V, 250 ns peaking pulse | function | at least 0.679, at most 0.721 V | 0.68933 V | ff_hot | transistors, every leaf extracted | met |
+| INL of peak output against input amplitude, 0 to 0.7 V at eight amplitudes, of 1.4 V full scale | inl | at most 0.5 % | 0.0044544 % | ss_hot | transistors, every leaf extracted | met |
+| INL, stretch goal | inl_stretch | at most 0.1 % | 0.0044544 % | ss_hot | transistors, every leaf extracted | met (stretch) |
+| Differential gain at 100 kHz from the front end's source voltage, 2.00 within 3% | gain | at least 1.94, at most 2.06 | 1.9674 | ff_hot | transistors, every leaf extracted | met |
+| -3 dB bandwidth, IN to OUTP - OUTN | bandwidth | at least 8 MHz | 17.715 MHz | ss_hot | transistors, every leaf extracted | met |
+| Differential output noise from 10 kHz to 10 MHz, from .noise | noise | at most 250 uV | 181.73 uV | ss_hot | transistors, every leaf extracted | met |
+| Differential output noise, stretch goal | noise_stretch | at most 150 uV | 181.73 uV | ss_hot | transistors, every leaf extracted | missed (stretch) |
+| Phase margin of the fully differential amplifier, differential loop | pm_fda | at least 50 deg | 57.45 deg | ff_hot | transistors, every leaf extracted | met |
+| Phase margin of the common-mode loop | pm_cm | at least 50 deg | 57.608 deg | ff_hot | transistors, every leaf extracted | met |
+| Phase margin of the non-inverting stage on OUTP | pm_nip | at least 50 deg | 60.507 deg | ff_hot | transistors, every leaf extracted | met |
+| Phase margin of the non-inverting stage on OUTN | pm_nin | at least 50 deg | 60.265 deg | ff_hot | transistors, every leaf extracted | met |
+| OUTP baseline against VBLP, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_p | at least -30, at most 30 mV | -14.681 mV | ff_hot, 3sigma of 30 samples | transistors, every leaf extracted | met |
+| OUTN baseline against VBLN, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_n | at least -30, at most 30 mV | 15.847 mV | ff_hot, 3sigma of 30 samples | transistors, every leaf extracted | met |
+| Supply power, quiescent | power | at most 16 mW | 8.2788 mW | tt | transistors, every leaf extracted | met |
+| Time until both outputs stay within 30 mV of their set baselines: after a 10 us supply ramp, from outputs started at VDD, and after a pulse of twice full scale | startup | at most 20 us | 14.312 us | ss_hot | transistors, every leaf extracted | met |
+| Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.18279 % | ff_hot | model against the extracted transistors | met |
+| Time from the release of outputs held at VDD for 0.5 us until both outputs stay within 30 mV of their set baselines | release | at most 1.5 us | 0.28143 us | ss_hot | transistors, every leaf extracted | met |
 
 <!-- end of results table -->
 

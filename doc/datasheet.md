@@ -41,71 +41,71 @@ INREF, VBLP and VBLN are reference inputs that carry signal current, like the re
 
 ## Specification
 
-Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from `signoff run signoff/albis.toml`, 2026-12-22, commit 29bd00e (runs/corners.md), which ended PASS. The amplifier core albis_fda and both non-inverting stages albis_ni are simulated from the project's extraction of their layouts (Magic's wiring capacitance with the kit's pre-layout gate capacitance) and the other blocks from their schematics with estimated wire loads. The model row compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean plus 3 sigma of 30 fixed-seed mismatch samples.
+Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from `signoff run signoff/albis.toml`, 2026-12-22, commit cf68953 (runs/corners.md), which ended PASS. Every row simulates the project's extraction of every leaf, each extraction being Magic's wiring capacitance with the kit's pre-layout gate capacitance. The channel that joins the leaves is not drawn yet, so each net between two leaves carries an estimated 100 fF of wiring. The model row compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean plus 3 sigma of 30 fixed-seed mismatch samples.
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Differential output step for a 0.35 V, 250 ns peaking pulse, typical corner | function_typ | at least 0.679, at most 0.721 V | 0.69922 V | tt | transistors, extracted albis_fda and albis_ni | met |
-| Differential output step for a 0.35 V, 250 ns peaking pulse | function | at least 0.679, at most 0.721 V | 0.68912 V | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| INL of peak output against input amplitude, 0 to 0.7 V at eight amplitudes, of 1.4 V full scale | inl | at most 0.5 % | 0.0044288 % | ss_hot | transistors, extracted albis_fda and albis_ni | met |
-| INL, stretch goal | inl_stretch | at most 0.1 % | 0.0044288 % | ss_hot | transistors, extracted albis_fda and albis_ni | met (stretch) |
-| Differential gain at 100 kHz from the front end's source voltage, 2.00 within 3% | gain | at least 1.94, at most 2.06 | 1.9669 | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| -3 dB bandwidth, IN to OUTP - OUTN | bandwidth | at least 8 MHz | 17.598 MHz | ss_hot | transistors, extracted albis_fda and albis_ni | met |
-| Differential output noise from 10 kHz to 10 MHz, from .noise | noise | at most 250 uV | 181.72 uV | ss_hot | transistors, extracted albis_fda and albis_ni | met |
-| Differential output noise, stretch goal | noise_stretch | at most 150 uV | 181.72 uV | ss_hot | transistors, extracted albis_fda and albis_ni | missed (stretch) |
-| Phase margin of the fully differential amplifier, differential loop | pm_fda | at least 50 deg | 57.994 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| Phase margin of the common-mode loop | pm_cm | at least 50 deg | 59.053 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| Phase margin of the non-inverting stage on OUTP | pm_nip | at least 50 deg | 60.598 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| Phase margin of the non-inverting stage on OUTN | pm_nin | at least 50 deg | 60.356 deg | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| OUTP baseline against VBLP, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_p | at least -30, at most 30 mV | 13.095 mV | ff_hot, 3sigma of 30 samples | transistors, extracted albis_fda and albis_ni | met |
-| OUTN baseline against VBLN, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_n | at least -30, at most 30 mV | -14.513 mV | ff_hot, 3sigma of 30 samples | transistors, extracted albis_fda and albis_ni | met |
-| Supply power, quiescent | power | at most 16 mW | 8.2788 mW | tt | transistors, extracted albis_fda and albis_ni | met |
-| Time until both outputs stay within 30 mV of their set baselines: after a 10 us supply ramp, from outputs started at VDD, and after a pulse of twice full scale | startup | at most 20 us | 13.898 us | ss_hot | transistors, extracted albis_fda and albis_ni | met |
-| Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.18345 % | ff_hot | model against the extracted transistors | met |
-| Time from the release of outputs held at VDD for 0.5 us until both outputs stay within 30 mV of their set baselines | release | at most 1.5 us | 0.27214 us | ss_hot | transistors, extracted albis_fda and albis_ni | met |
+| Differential output step for a 0.35 V, 250 ns peaking pulse, typical corner | function_typ | at least 0.679, at most 0.721 V | 0.69928 V | tt | transistors, every leaf extracted | met |
+| Differential output step for a 0.35 V, 250 ns peaking pulse | function | at least 0.679, at most 0.721 V | 0.68933 V | ff_hot | transistors, every leaf extracted | met |
+| INL of peak output against input amplitude, 0 to 0.7 V at eight amplitudes, of 1.4 V full scale | inl | at most 0.5 % | 0.0044544 % | ss_hot | transistors, every leaf extracted | met |
+| INL, stretch goal | inl_stretch | at most 0.1 % | 0.0044544 % | ss_hot | transistors, every leaf extracted | met (stretch) |
+| Differential gain at 100 kHz from the front end's source voltage, 2.00 within 3% | gain | at least 1.94, at most 2.06 | 1.9674 | ff_hot | transistors, every leaf extracted | met |
+| -3 dB bandwidth, IN to OUTP - OUTN | bandwidth | at least 8 MHz | 17.715 MHz | ss_hot | transistors, every leaf extracted | met |
+| Differential output noise from 10 kHz to 10 MHz, from .noise | noise | at most 250 uV | 181.73 uV | ss_hot | transistors, every leaf extracted | met |
+| Differential output noise, stretch goal | noise_stretch | at most 150 uV | 181.73 uV | ss_hot | transistors, every leaf extracted | missed (stretch) |
+| Phase margin of the fully differential amplifier, differential loop | pm_fda | at least 50 deg | 57.45 deg | ff_hot | transistors, every leaf extracted | met |
+| Phase margin of the common-mode loop | pm_cm | at least 50 deg | 57.608 deg | ff_hot | transistors, every leaf extracted | met |
+| Phase margin of the non-inverting stage on OUTP | pm_nip | at least 50 deg | 60.507 deg | ff_hot | transistors, every leaf extracted | met |
+| Phase margin of the non-inverting stage on OUTN | pm_nin | at least 50 deg | 60.265 deg | ff_hot | transistors, every leaf extracted | met |
+| OUTP baseline against VBLP, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_p | at least -30, at most 30 mV | -14.681 mV | ff_hot, 3sigma of 30 samples | transistors, every leaf extracted | met |
+| OUTN baseline against VBLN, untrimmed, mean and 3 sigma of 30 mismatch samples | baseline_n | at least -30, at most 30 mV | 15.847 mV | ff_hot, 3sigma of 30 samples | transistors, every leaf extracted | met |
+| Supply power, quiescent | power | at most 16 mW | 8.2788 mW | tt | transistors, every leaf extracted | met |
+| Time until both outputs stay within 30 mV of their set baselines: after a 10 us supply ramp, from outputs started at VDD, and after a pulse of twice full scale | startup | at most 20 us | 14.312 us | ss_hot | transistors, every leaf extracted | met |
+| Verilog-A model against the transistors, peak amplitude | model | at most 1 % | 0.18279 % | ff_hot | model against the extracted transistors | met |
+| Time from the release of outputs held at VDD for 0.5 us until both outputs stay within 30 mV of their set baselines | release | at most 1.5 us | 0.28143 us | ss_hot | transistors, every leaf extracted | met |
 
-Stretch rows are printed and gate nothing. Each block's testbench and the converter's were also run at eight crossings of process, supply, temperature and passives, such as slow and cold with best-case passives and fast and hot at the low supply. runs/crossings.md holds what each printed there (`make crossings` on 2026-12-22, commit 81e2dfa).
+Stretch rows are printed and gate nothing. Each block's testbench and the converter's were also run at eight crossings of process, supply, temperature and passives, such as slow and cold with best-case passives and fast and hot at the low supply. runs/crossings.md holds what each printed there (`make crossings` on 2026-12-22, commit 95df94a).
 
-The phase margins depend on the gate capacitance that the extracted netlist carries. They were run on the schematics, on signoff's extraction (pre_layout=0 on every finger, which leaves out the gate-to-contact coupling) and on the project's extraction that the rows use (`make margins` on 2026-12-22, commit 29bd00e, runs/margins.md):
+The phase margins depend on the gate capacitance that the extracted netlist carries. They were run on the schematics, on signoff's extraction of the leaves with MOS (pre_layout=0 on every finger, which leaves out the gate-to-contact coupling) and on the project's extraction that the rows use (`make margins` on 2026-12-22, commit 95df94a, runs/margins.md):
 
 | Row | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| pm_fda | schematics | 65.9 | 70.2 | 69.2 | 61.5 |
-| pm_fda | signoff's extraction | 69.8 | 74.1 | 72.8 | 65.4 |
-| pm_fda | project's extraction | 62.4 | 66.6 | 65.8 | 58.0 |
-| pm_cm | schematics | 63.6 | 65.5 | 65.9 | 61.0 |
-| pm_cm | signoff's extraction | 62.2 | 64.2 | 64.6 | 59.4 |
-| pm_cm | project's extraction | 61.7 | 63.7 | 64.2 | 59.1 |
-| pm_nip | schematics | 67.5 | 71.2 | 69.8 | 63.4 |
-| pm_nip | signoff's extraction | 69.1 | 72.8 | 71.1 | 65.1 |
-| pm_nip | project's extraction | 64.8 | 68.5 | 67.3 | 60.6 |
-| pm_nin | schematics | 66.6 | 68.9 | 69.3 | 63.2 |
-| pm_nin | signoff's extraction | 68.4 | 70.7 | 70.7 | 65.0 |
-| pm_nin | project's extraction | 63.9 | 66.3 | 66.9 | 60.4 |
+| pm_fda | schematics | 65.9 | 70.2 | 69.2 | 61.4 |
+| pm_fda | signoff's extraction | 69.2 | 73.5 | 72.3 | 64.7 |
+| pm_fda | project's extraction | 61.8 | 66.0 | 65.3 | 57.5 |
+| pm_cm | schematics | 63.5 | 65.4 | 65.8 | 60.9 |
+| pm_cm | signoff's extraction | 60.7 | 62.7 | 63.2 | 58.0 |
+| pm_cm | project's extraction | 60.2 | 62.1 | 62.8 | 57.6 |
+| pm_nip | schematics | 67.6 | 71.3 | 69.9 | 63.5 |
+| pm_nip | signoff's extraction | 69.1 | 72.8 | 71.0 | 65.0 |
+| pm_nip | project's extraction | 64.7 | 68.5 | 67.3 | 60.5 |
+| pm_nin | schematics | 66.8 | 69.1 | 69.5 | 63.3 |
+| pm_nin | signoff's extraction | 68.3 | 70.6 | 70.6 | 64.9 |
+| pm_nin | project's extraction | 63.9 | 66.3 | 66.9 | 60.3 |
 
 ## Curves
 
-The curves come from `make curves` on 2026-12-22, commit 5a1acc0 (runs/curves.md), at tt with the extracted albis_fda and albis_ni.
+The curves come from `make curves` on 2026-12-22, commit cf68953 (runs/curves.md), at tt.
 
-![Pulse response at 0.175, 0.35 and 0.7 V, tt, extracted albis_fda and albis_ni (make curves)](pulse_response.png)
+![Pulse response at 0.175, 0.35 and 0.7 V, tt (make curves)](pulse_response.png)
 
-![Frequency response from the front-end source, tt, extracted albis_fda and albis_ni (make curves)](frequency_response.png)
+![Frequency response from the front-end source, tt (make curves)](frequency_response.png)
 
-![Output noise density, tt, extracted albis_fda and albis_ni (make curves)](noise_density.png)
+![Output noise density, tt (make curves)](noise_density.png)
 
 | Figure | Value |
 |---|---|
-| Step of OUTP - OUTN for 0.175 V | 0.34962 V |
-| Step of OUTP - OUTN for 0.35 V | 0.69923 V |
-| Step of OUTP - OUTN for 0.7 V | 1.39832 V |
+| Step of OUTP - OUTN for 0.175 V | 0.34965 V |
+| Step of OUTP - OUTN for 0.35 V | 0.69928 V |
+| Step of OUTP - OUTN for 0.7 V | 1.39844 V |
 | Gain at 100 kHz | 1.9965 |
-| -3 dB bandwidth | 22.95 MHz |
-| Noise, 10 kHz to 10 MHz | 157.1 uV rms |
-| Noise with 15 nV/rtHz on each reference pin | 195.5 uV rms |
+| -3 dB bandwidth | 23.06 MHz |
+| Noise, 10 kHz to 10 MHz | 157.3 uV rms |
+| Noise with 15 nV/rtHz on each reference pin | 195.7 uV rms |
 
 ## Linearity and pile-up
 
-These records use the behavioural model, fitted to the transistors at each corner, because they are too long for the transistors: `make linearity` on 2026-12-22, commit 5a1acc0 (runs/linearity.md).
+These records use the behavioural model, fitted to the transistors at each corner, because they are too long for the transistors: `make linearity` on 2026-12-22, commit cf68953 (runs/linearity.md).
 
 ![INL of the model's sweep with the transistors' eight points (make linearity)](linearity_inl.png)
 
@@ -115,77 +115,86 @@ These records use the behavioural model, fitted to the transistors at each corne
 
 | Parameter | Value | Unit |
 |---|---|---|
-| gain | 2.3484 | V/V |
-| rin | 5.6642 | kOhm |
-| f0 | 21.003 | MHz |
-| q | 0.77918 |  |
-| slew_rate | 57.053 | V/us |
-| c3 | -8.0823e-05 | 1/V^2 |
-| density | 50.068 | nV/rtHz |
+| gain | 2.3481 | V/V |
+| rin | 5.6664 | kOhm |
+| f0 | 20.896 | MHz |
+| q | 0.78783 |  |
+| slew_rate | 57.097 | V/us |
+| c3 | -8.1271e-05 | 1/V^2 |
+| density | 50.075 | nV/rtHz |
 
 | Stimulus | Model INL (%) | Transistors' INL (%) |
 |---|---|---|
-| 141 amplitudes, 0 to 0.7 V in 5 mV steps | 0.00462 |  |
-| Eight amplitudes of benches/inl.sp | 0.00380 | 0.00287 |
+| 141 amplitudes, 0 to 0.7 V in 5 mV steps | 0.00465 |  |
+| Eight amplitudes of benches/inl.sp | 0.00383 | 0.00289 |
 
 | Input (V) | Transistors' peak (V) | Model's peak (V) | Transistors' deviation (%) | Model's deviation (%) |
 |---|---|---|---|---|
-| 0.000 | 0.00000 | 0.00000 | -0.00243 | -0.00285 |
-| 0.100 | 0.19979 | 0.19945 | -0.00056 | -0.00082 |
-| 0.200 | 0.39957 | 0.39890 | +0.00091 | +0.00095 |
-| 0.300 | 0.59934 | 0.59834 | +0.00182 | +0.00217 |
-| 0.400 | 0.79911 | 0.79777 | +0.00201 | +0.00258 |
-| 0.500 | 0.99886 | 0.99719 | +0.00136 | +0.00190 |
-| 0.600 | 1.19860 | 1.19658 | -0.00024 | -0.00014 |
-| 0.700 | 1.39832 | 1.39596 | -0.00287 | -0.00380 |
+| 0.000 | 0.00000 | 0.00000 | -0.00244 | -0.00287 |
+| 0.100 | 0.19980 | 0.19946 | -0.00057 | -0.00082 |
+| 0.200 | 0.39960 | 0.39891 | +0.00092 | +0.00096 |
+| 0.300 | 0.59939 | 0.59836 | +0.00183 | +0.00219 |
+| 0.400 | 0.79917 | 0.79779 | +0.00203 | +0.00260 |
+| 0.500 | 0.99894 | 0.99721 | +0.00137 | +0.00191 |
+| 0.600 | 1.19870 | 1.19661 | -0.00024 | -0.00013 |
+| 0.700 | 1.39844 | 1.39599 | -0.00289 | -0.00383 |
 
 | Rate (MHz) | Pulses | Source: mean shift (%) | Source: largest shift (%) | Source: lost (%) | Model: mean shift (%) | Model: largest shift (%) | Model: lost (%) |
 |---|---|---|---|---|---|---|---|
 | 0.1 | 300 | +1.569 | +91.96 | 3.0 | +1.568 | +91.93 | 3.0 |
 | 0.5 | 300 | +9.292 | +120.58 | 15.3 | +9.286 | +120.51 | 15.3 |
-| 1 | 300 | +21.037 | +187.83 | 28.0 | +21.023 | +187.65 | 28.0 |
-| 2 | 300 | +48.191 | +268.05 | 46.7 | +47.915 | +267.81 | 46.0 |
+| 1 | 300 | +21.037 | +187.83 | 28.0 | +21.205 | +187.64 | 27.7 |
+| 2 | 300 | +48.191 | +268.05 | 46.7 | +47.913 | +267.81 | 46.0 |
 
 ### ss_cold
 
 | Parameter | Value | Unit |
 |---|---|---|
-| gain | 2.3488 | V/V |
-| rin | 6.1699 | kOhm |
-| f0 | 19.814 | MHz |
-| q | 0.73598 |  |
-| slew_rate | 54.237 | V/us |
-| c3 | -7.0086e-05 | 1/V^2 |
-| density | 44.671 | nV/rtHz |
+| gain | 2.3487 | V/V |
+| rin | 6.1684 | kOhm |
+| f0 | 19.785 | MHz |
+| q | 0.7417 |  |
+| slew_rate | 54.227 | V/us |
+| c3 | -7.0575e-05 | 1/V^2 |
+| density | 44.668 | nV/rtHz |
 
 | Stimulus | Model INL (%) | Transistors' INL (%) |
 |---|---|---|
-| 141 amplitudes, 0 to 0.7 V in 5 mV steps | 0.00410 |  |
-| Eight amplitudes of benches/inl.sp | 0.00342 | 0.00283 |
+| 141 amplitudes, 0 to 0.7 V in 5 mV steps | 0.00419 |  |
+| Eight amplitudes of benches/inl.sp | 0.00341 | 0.00285 |
 
 | Input (V) | Transistors' peak (V) | Model's peak (V) | Transistors' deviation (%) | Model's deviation (%) |
 |---|---|---|---|---|
-| 0.000 | 0.00000 | -0.00000 | -0.00232 | -0.00255 |
-| 0.100 | 0.20224 | 0.20193 | -0.00057 | -0.00073 |
-| 0.200 | 0.40448 | 0.40385 | +0.00085 | +0.00084 |
-| 0.300 | 0.60671 | 0.60577 | +0.00175 | +0.00193 |
-| 0.400 | 0.80893 | 0.80768 | +0.00197 | +0.00233 |
-| 0.500 | 1.01114 | 1.00957 | +0.00136 | +0.00168 |
-| 0.600 | 1.21334 | 1.21145 | -0.00021 | -0.00009 |
-| 0.700 | 1.41552 | 1.41330 | -0.00283 | -0.00342 |
+| 0.000 | 0.00000 | -0.00000 | -0.00234 | -0.00255 |
+| 0.100 | 0.20223 | 0.20192 | -0.00058 | -0.00073 |
+| 0.200 | 0.40446 | 0.40383 | +0.00085 | +0.00085 |
+| 0.300 | 0.60669 | 0.60574 | +0.00176 | +0.00194 |
+| 0.400 | 0.80890 | 0.80764 | +0.00199 | +0.00233 |
+| 0.500 | 1.01110 | 1.00952 | +0.00137 | +0.00168 |
+| 0.600 | 1.21329 | 1.21139 | -0.00021 | -0.00011 |
+| 0.700 | 1.41546 | 1.41324 | -0.00285 | -0.00341 |
 
 | Rate (MHz) | Pulses | Source: mean shift (%) | Source: largest shift (%) | Source: lost (%) | Model: mean shift (%) | Model: largest shift (%) | Model: lost (%) |
 |---|---|---|---|---|---|---|---|
-| 0.1 | 300 | +1.569 | +91.96 | 3.0 | +1.568 | +91.94 | 3.0 |
-| 0.5 | 300 | +9.292 | +120.58 | 15.3 | +9.287 | +120.53 | 15.3 |
-| 1 | 300 | +21.037 | +187.83 | 28.0 | +21.026 | +187.69 | 28.0 |
-| 2 | 300 | +48.191 | +268.05 | 46.7 | +47.862 | +267.85 | 46.3 |
+| 0.1 | 300 | +1.569 | +91.96 | 3.0 | +1.568 | +91.93 | 3.0 |
+| 0.5 | 300 | +9.292 | +120.58 | 15.3 | +9.287 | +120.52 | 15.3 |
+| 1 | 300 | +21.037 | +187.83 | 28.0 | +21.025 | +187.68 | 28.0 |
+| 2 | 300 | +48.191 | +268.05 | 46.7 | +47.921 | +267.85 | 46.0 |
 
 ## Baselines
 
-Each baseline was also run with 200 mismatch samples at tt and ss_cold: `make mismatch` on 2026-12-22, commit 5a1acc0 (runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records (`make hold` on 2026-12-22, commit 5a1acc0).
+Each baseline was also run with 200 mismatch samples at tt and ss_cold: `make mismatch` on 2026-12-22, commit cf68953 (runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records (`make hold` on 2026-12-22, commit cf68953).
 
-![Baseline errors over 200 mismatch samples, extracted albis_fda and albis_ni (make mismatch)](mismatch.png)
+![Baseline errors over 200 mismatch samples (make mismatch)](mismatch.png)
+
+| Corner | Output | Samples | Mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
+|---|---|---|---|---|---|
+| ss_cold | OUTP | 200 | 0.14 | 3.51 | 10.67 |
+| ss_cold | OUTN | 200 | -1.30 | 3.69 | -12.38 |
+| tt | OUTP | 200 | 0.07 | 3.92 | 11.82 |
+| tt | OUTN | 200 | -1.50 | 4.13 | -13.90 |
+
+Before the networks and the bias were drawn, with albis_fda and albis_ni extracted and the other leaves as schematics, the same run gave (`make mismatch` on 2026-12-22, commit 5a1acc0, runs/mismatch_two_leaves_drawn.md):
 
 | Corner | Output | Samples | Mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
 |---|---|---|---|---|---|
@@ -196,10 +205,10 @@ Each baseline was also run with 200 mismatch samples at tt and ss_cold: `make mi
 
 | Corner | Hold | Samples | Largest error (mV) | Mean of the larger error (mV) | Largest error before the hold (mV) |
 |---|---|---|---|---|---|
-| ff_hot | 0.5us | 30 | 11.47 | 6.73 | 9.88 |
-| ff_hot | 5us | 30 | 11.16 | 6.51 | 9.88 |
-| ss_cold | 0.5us | 30 | 8.21 | 4.70 | 7.95 |
-| ss_cold | 5us | 30 | 8.00 | 4.58 | 7.95 |
+| ff_hot | 0.5us | 30 | 16.85 | 6.55 | -13.47 |
+| ff_hot | 5us | 30 | 16.52 | 6.40 | -13.47 |
+| ss_cold | 0.5us | 30 | 11.52 | 4.72 | -9.71 |
+| ss_cold | 5us | 30 | 11.32 | 4.65 | -9.71 |
 
 ## Behavioural model
 
@@ -207,10 +216,10 @@ model/albis.va holds the differential gain, a pole pair, a slew limit on its fir
 
 | Corner | Gain from source | f0 (MHz) | q | Slew (V/us) | c3 (1/V2) | Density (nV/rtHz) | Noise, transistors / model (uV) | Error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.9960 | 21.00 | 0.779 | 57.1 | -8.08e-05 | 50.1 | 157.1 / 161.7 | 0.169 |
-| ss_cold | 2.0212 | 19.81 | 0.736 | 54.2 | -7.01e-05 | 44.7 | 139.3 / 143.6 | 0.156 |
-| ss_hot | 2.0268 | 17.24 | 0.720 | 51.8 | -1.26e-04 | 58.5 | 181.7 / 185.5 | 0.158 |
-| ff_hot | 1.9665 | 22.56 | 0.856 | 59.7 | -8.73e-05 | 53.8 | 170.1 / 175.0 | 0.183 |
+| tt | 1.9959 | 20.90 | 0.788 | 57.1 | -8.13e-05 | 50.1 | 157.3 / 161.9 | 0.175 |
+| ss_cold | 2.0210 | 19.79 | 0.742 | 54.2 | -7.06e-05 | 44.7 | 139.5 / 143.8 | 0.157 |
+| ss_hot | 2.0253 | 17.24 | 0.726 | 51.7 | -1.27e-04 | 58.5 | 181.7 / 185.6 | 0.159 |
+| ff_hot | 1.9670 | 22.47 | 0.866 | 59.8 | -8.77e-05 | 53.8 | 170.3 / 175.3 | 0.183 |
 
 ## Four channels
 
@@ -218,11 +227,11 @@ albis_quad holds four channels that share the bias reference, IREF, VBLP, VBLN a
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Four channels: differential step of channel 1 for a 0.7 V, 250 ns peaking pulse, 1.4 V within 3% | quad_step | at least 1.358, at most 1.442 V | 1.4205 V | ss_hot | transistors, extracted albis_fda and albis_ni | met |
-| Four channels: largest excursion of quiet channel 4's OUTP - OUTN while channel 1 takes a full-scale pulse, of 1.4 V | quad_crosstalk_one | at most 0.1 % | 0.0049643 % | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| Four channels: largest excursion of quiet channel 4's OUTP - OUTN while channels 1 to 3 take full-scale pulses together, of 1.4 V | quad_crosstalk_three | at most 0.1 % | 0.014664 % | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| Four channels: OUTP baseline against VBLP of the worst channel, nominal, front ends and INREF pins at 1.188 to 1.212 V | quad_baseline_p | at least -15, at most 15 mV | 4.4388 mV | ff_hot | transistors, extracted albis_fda and albis_ni | met |
-| Four channels: OUTN baseline against VBLN of the worst channel, nominal, front ends and INREF pins at 1.188 to 1.212 V | quad_baseline_n | at least -15, at most 15 mV | -5.539 mV | ff_hot | transistors, extracted albis_fda and albis_ni | met |
+| Four channels: differential step of channel 1 for a 0.7 V, 250 ns peaking pulse, 1.4 V within 3% | quad_step | at least 1.358, at most 1.442 V | 1.38 V | ff_hot | transistors, every leaf extracted | met |
+| Four channels: largest excursion of quiet channel 4's OUTP - OUTN while channel 1 takes a full-scale pulse, of 1.4 V | quad_crosstalk_one | at most 0.1 % | 0.0049571 % | ff_hot | transistors, every leaf extracted | met |
+| Four channels: largest excursion of quiet channel 4's OUTP - OUTN while channels 1 to 3 take full-scale pulses together, of 1.4 V | quad_crosstalk_three | at most 0.1 % | 0.014643 % | ff_hot | transistors, every leaf extracted | met |
+| Four channels: OUTP baseline against VBLP of the worst channel, nominal, front ends and INREF pins at 1.188 to 1.212 V | quad_baseline_p | at least -15, at most 15 mV | 4.4306 mV | ff_hot | transistors, every leaf extracted | met |
+| Four channels: OUTN baseline against VBLN of the worst channel, nominal, front ends and INREF pins at 1.188 to 1.212 V | quad_baseline_n | at least -15, at most 15 mV | -5.53 mV | ff_hot | transistors, every leaf extracted | met |
 
 Quiescent power of albis_quad, from the same sign-off run's quad_pulse testbench, with the single converter's power row for comparison:
 
@@ -234,34 +243,59 @@ Quiescent power of albis_quad, from the same sign-off run's quad_pulse testbench
 | ff_hot | 37.12 | 9.28 |
 | tt, one converter (row power) |  | 8.2788 mW |
 
-Crosstalk against the decoupling of the baseline pins (`make crosstalk` on 2026-12-22, commit 81e2dfa, runs/crosstalk.md):
+Crosstalk against the decoupling of the baseline pins (`make crosstalk` on 2026-12-22, commit cf68953, runs/crosstalk.md):
 
 | Decoupling at VBLP and VBLN | One neighbour (%) | Three neighbours (%) | Channel 1 step (V) |
 |---|---|---|---|
-| none | 0.1259 | 0.3776 | 1.3980 |
-| 100 nF | 0.0296 | 0.0869 | 1.3995 |
-| 1 uF | 0.0046 | 0.0135 | 1.3997 |
+| none | 0.1258 | 0.3774 | 1.3981 |
+| 100 nF | 0.0296 | 0.0868 | 1.3996 |
+| 1 uF | 0.0046 | 0.0135 | 1.3998 |
 
-With mismatch, 30 samples at tt and ss_cold (`make quad-mismatch` on 2026-12-22, commit 81e2dfa, runs/quad_mismatch.md):
+With mismatch, 30 samples at tt and ss_cold (`make quad-mismatch` on 2026-12-22, commit cf68953, runs/quad_mismatch.md):
 
 | Corner | Output | Samples | Worst channel, largest (mV) | Samples past 15 mV | Every channel: mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| ss_cold | OUTP | 30 | 11.89 | 0 | 3.94 | 3.22 | 13.60 |
-| ss_cold | OUTN | 30 | -10.92 | 0 | -3.94 | 3.46 | -14.33 |
-| tt | OUTP | 30 | 12.87 | 0 | 4.22 | 3.57 | 14.94 |
-| tt | OUTN | 30 | -11.74 | 0 | -4.34 | 3.85 | -15.89 |
+| ss_cold | OUTP | 30 | 14.47 | 0 | 3.51 | 3.59 | 14.27 |
+| ss_cold | OUTN | 30 | -13.44 | 0 | -4.14 | 4.04 | -16.26 |
+| tt | OUTP | 30 | 15.88 | 1 | 3.70 | 3.98 | 15.65 |
+| tt | OUTN | 30 | -14.92 | 0 | -4.56 | 4.51 | -18.10 |
 
 ## Layout
 
-The amplifier core albis_fda and the non-inverting stage albis_ni are drawn. Every row simulates the project's extraction of both (make extracted): signoff's extracted netlist with the kit's pre-layout gate capacitance restored on every MOS, because Magic's capacitance-only extraction does not return the gate-to-contact coupling that signoff's setting (pre_layout=0) leaves to it. The other blocks are schematics.
+Every leaf is drawn by a Magic Tcl script on the shared helpers of layout/common.tcl, and every row simulates the project's extraction of all six (make extracted). That is signoff's extracted netlist with each device's fingers merged into one instance and the kit's pre-layout gate capacitance restored on every MOS, because Magic's capacitance-only extraction does not return the gate-to-contact coupling that signoff's setting (pre_layout=0) leaves to it. The floating nets that Magic makes of the rppd bodies are held at 1e12 Ohm. The channel that joins the leaves is not drawn yet, so each net between two leaves carries an estimated 100 fF. The leaves as drawn (`make extract` on 2026-12-22, commit 95df94a, runs/layout.md):
+
+| Leaf | Size (um) | Area (um2) | Wiring (fF) | DRC | LVS | pex |
+|---|---|---|---|---|---|---|
+| albis_bias_ref | 75.54 x 70.41 | 5319 | 140.9 | pass | pass | pass |
+| albis_bias_out | 71.64 x 26.92 | 1929 | 69.4 | pass | pass | pass |
+| albis_fda | 295.14 x 210.42 | 62103 | 2961.9 | pass | pass | pass |
+| albis_fda_rnet | 69.32 x 130.21 | 9026 | 587.8 | pass | pass | pass |
+| albis_ni | 84.00 x 158.70 | 13331 | 726.3 | pass | pass | pass |
+| albis_ni_rnet | 53.82 x 24.67 | 1328 | 91.3 | pass | pass | pass |
 
 ![albis_fda, drawn by layout/albis_fda.tcl (make layout)](albis_fda_layout.png)
 
 In albis_fda the output stages with their Miller capacitors sit left (OUTP) and right (OUTN) of a vertical axis, the input pair above the fold stage on that axis, and the bias, CMFB and common-mode servo below. The input pair is common-centroid over two rows with dummies. Each Miller capacitor has its bottom plate on its output.
 
+![albis_fda_rnet, drawn by layout/albis_fda_rnet.tcl (make layout)](albis_fda_rnet_layout.png)
+
+Resistor ratios set the gain and both baselines, so every resistor of the FDA's network is a chain of rppd units of one size, 2 x 7.47 um and 1 kOhm each. The gain resistors R1 to R4 (19 units) share the bottom row, in which every resistor's centroid falls on the vertical axis and R3 mirrors R4. The sense and divider resistors R5 to R8 (80 units) fill the four top rows, which alternate a pattern and its mirror image so that each pair shares a centroid. Every row ends in a dummy unit tied to VSS. The lead capacitors C3 and C4 and the sense capacitors C5 and C6 sit between the arrays as mirrored pairs with their bottom plates on OUTN and OUTP, and SUMP and SUMN leave the bottom edge beside the axis.
+
 ![albis_ni, drawn by layout/albis_ni.tcl (make layout)](albis_ni_layout.png)
 
 albis_ni is one column: the input pair in its own n-well on TAIL, the NMOS half, the PMOS half, the nulling resistors and the two Miller capacitors, whose bottom plates sit on OUT. The input pair, fold sinks, cascodes and mirror are common-centroid rows with dummies, each group in its own guard ring.
+
+![albis_ni_rnet, drawn by layout/albis_ni_rnet.tcl (make layout)](albis_ni_rnet_layout.png)
+
+RF and RG of each non-inverting stage are four units of 4 x 15.16 um each, interdigitated in one row as dummy, A B B A A B B A, dummy, so both have their centroid at the row's middle.
+
+![albis_bias_ref, drawn by layout/albis_bias_ref.tcl (make layout)](albis_bias_ref_layout.png)
+
+In albis_bias_ref the NMOS mirror MN1 to MN3 is one common-centroid row, in pairs of fingers MN2 MN3 MN1 MN1 MN3 MN2, with dummies at both ends and the cascodes in a row above. MP1 is drawn with the finger shape and orientation of MP2 to MP4 in albis_bias_out, since the amplifiers' currents are set by the ratio across the two cells. CD1 and CD2 sit above the PMOS devices whose gates they hold, with their bottom plates on VDD.
+
+![albis_bias_out, drawn by layout/albis_bias_out.tcl (make layout)](albis_bias_out_layout.png)
+
+In albis_bias_out MP2 to MP4 form one common-centroid row, in pairs of fingers MP3 MP4 MP2 MP2 MP4 MP3, with dummies on VDD at both ends, under the row of cascodes. IB_FDA leaves the middle of the top edge and IB_NIP and IB_NIN the sides, toward the amplifiers that they feed.
 
 ## What is not met
 
@@ -269,7 +303,9 @@ These items are open in signoff/pending:
 
 | Item | Reason |
 |---|---|
-| noise_stretch | the stretch goal of 150 uV is missed, 181.7 uV at ss_hot with albis_fda and albis_ni extracted (runs/corners.md); three recorded attempts (runs/noise_attempts.md) reached 134.9 uV only with the FDA network at 2 and 3 kOhm, which leaves 0.45 % of the gain window, so the design keeps its 5 kOhm network; stretch rows gate nothing |
+| noise_stretch | the stretch goal of 150 uV is missed, 181.7 uV at ss_hot with every leaf extracted (runs/corners.md); three recorded attempts (runs/noise_attempts.md) reached 134.9 uV only with the FDA network at 2 and 3 kOhm, which leaves 0.45 % of the gain window, so the design keeps its 5 kOhm network; stretch rows gate nothing |
 | kit_gate_capacitance | tool: signoff extract writes pre_layout=0 on every sg13_hv MOS, which in the kit's models shortens the capacitive channel length by 100 nm, cuts the PMOS gate overlap from 34.7 to 10.7 nm and drops the NMOS fringe term for a full extractor to restore, and Magic's capacitance-only extraction does not restore them (a 1400/0.7 um PMOS reads Cgg 2.40 pF with the default and 1.78 pF with the switch; pm_fda read 65.3 deg at ff_hot on signoff's netlist against 57.6 deg with the kit's gate capacitance); the project's own extraction (make extracted: signoff's netlist with pre_layout=1, named as each drawn cell's extracted) stands in for every drawn cell |
+| floating_nets | tool: signoff extract holds every floating net to ground through 1e15 Ohm, and Magic extracts the body of each rppd unit as such a net (109 in albis_fda_rnet), which left the matrix so ill-conditioned that the ac testbench ran seven times slower and the sign-off run timed out in inl and noise at ss_cold; the project's extraction holds them at 1e12 Ohm (layout/own_extraction.py), which gave the same gain and bandwidth to six digits |
+| albis_channel | the channel is not drawn yet: its seven leaf instances are drawn and extracted one by one and joined in spice/albis.spice with 100 fF of estimated wiring on each net between them, so the locked row function_channel (signoff/albis_channel.limits.toml) has no configuration yet |
 
-Rows that the sign-off run did not meet: noise_stretch (181.72 uV at ss_hot, missed (stretch)).
+Rows that the sign-off run did not meet: noise_stretch (181.73 uV at ss_hot, missed (stretch)).
