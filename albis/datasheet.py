@@ -348,8 +348,8 @@ def write(args):
         "units of one size, 2 x 7.47 um and 1 kOhm each. The gain resistors R1 to R4 (19 units) share the bottom "
         "row, in which every resistor's centroid falls on the vertical axis and R3 mirrors R4. The sense and "
         "divider resistors R5 to R8 (80 units) fill the four top rows, which alternate a pattern and its mirror "
-        "image so that each pair shares a centroid. Every row ends in a dummy unit tied to VSS. The lead "
-        "capacitors C3 and C4 and the sense capacitors C5 and C6 sit between the arrays as mirrored pairs with "
+        "image so that each pair shares a centroid. Every row ends in a dummy unit tied to VSS. C3 and C4 "
+        "across the feedback resistors and the sense capacitors C5 and C6 sit between the arrays as mirrored pairs with "
         "their bottom plates on OUTN and OUTP, and SUMP and SUMN leave the bottom edge beside the axis.",
         "",
         "![albis_ni, drawn by layout/albis_ni.tcl (make layout)](albis_ni_layout.png)",

@@ -207,9 +207,9 @@ in ``signoff/albis.toml``; row pm_ni is locked in ``signoff/albis_ni.limits.toml
      - Each circuit fault is a slip drawn into its leaf, and one patch changes
        the schematic and the layout script together. ni_nulling_bypassed moves
        both capacitors' TopMetal1 tabs onto the lower resistor heads (GP and GN)
-       of albis_ni. lead_caps_out leaves the lead capacitor pair C3 and C4 out
-       of albis_fda_rnet, and input_resistor_length draws R1 with five unit
-       segments instead of four. Each build (``make
+       of albis_ni. lead_caps_out leaves C3 and C4, the capacitors across the
+       feedback resistors, out of albis_fda_rnet, and input_resistor_length
+       draws R1 with five unit segments instead of four. Each build (``make
        build/extracted/CELL.kit.spice``) redraws and re-extracts its leaf with
        relative paths. DRC and LVS pass under every patch.
      - signoff's faults check at every corner, with every leaf drawn: pm_nip
