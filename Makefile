@@ -7,7 +7,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := albis_bias_ref albis_bias_out albis_fda albis_fda_rnet albis_ni albis_ni_rnet
+CELLS := albis_bias_ref albis_bias_out albis_fda albis_fda_rnet albis_ni albis_ni_rnet
+DRAWN := $(CELLS)
 GDS := $(DRAWN:%=build/layout/%.gds)
 OWN := $(DRAWN:%=build/extracted/%.kit.spice)
 LAYOUT_SOURCES_albis_fda := layout/albis_fda.tcl $(wildcard layout/fda_*.tcl)
@@ -18,7 +19,6 @@ LAYOUT_SOURCES_albis_bias_ref := layout/albis_bias_ref.tcl
 LAYOUT_SOURCES_albis_bias_out := layout/albis_bias_out.tcl
 MOS_VARS := fda_own ni_own bias_ref_own bias_out_own
 MODEL := build/model/albis.osdi
-CELLS := albis_bias_ref albis_bias_out albis_fda albis_fda_rnet albis_ni albis_ni_rnet
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/albis.toml
 BLOCKS := benches/blocks.toml
