@@ -16,7 +16,7 @@ Read on 2026-12-22 from the file times of the `signoff run signoff/albis.toml` r
 | baseline | 5 s a sample | 30 samples a corner |
 | ac | 3 s | |
 
-`.ci/run` time with every leaf drawn: see the end of this file. A whole `signoff run signoff/albis.toml` took 4 min 35 s in the run recorded in runs/corners.md.
+`.ci/run` on a clean clone of commit 37dd8e7 with an empty HOME took 5 min 27 s on 8 cores, with the six analog configurations running beside the converter's. A whole `signoff run signoff/albis.toml` took 4 min 35 s in the run recorded in runs/corners.md.
 
 The first sign-off run with albis_ni drawn simulated signoff's netlists finger by finger (497 MOS instances in albis_fda and 236 in each albis_ni). Its spec check took 21 minutes and timed out in the startup, quad_pulse and quad_baseline testbenches and in loop_fda at ss_cold. The project's extraction merges each device's fingers, which brought the run down to about 4 minutes.
 
