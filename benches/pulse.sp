@@ -12,6 +12,8 @@ ALBIS pulse response
 .include fixture.spice
 .option method=gear reltol=1e-4
 
+* amp is the pulse at the front end, of either sign; the pin levels come from
+* the fixture and set the mode
 .param amp=0.35 tstart=2u
 
 vsupply vdd 0 {vdd}
@@ -20,7 +22,7 @@ bfe fe 0 v = {vfe} + {amp} * crrc4(time - {tstart})
 xdut in inref vblp vbln iref outp outn vdd 0 albis
 
 .control
-save v(outp) v(outn) v(fe) v(vdd) i(vsupply)
+save v(outp) v(outn) v(fe) v(vdd) i(vsupply) i(vblp) i(vbln)
 tran 2n 4.5u
 
 * quiescent power before the pulse
@@ -29,12 +31,30 @@ meas tran power_w avg supply_power from=1.2u to=1.9u
 let power_mw = power_w * 1e3
 print power_mw
 
-* differential step
+* differential step, with the sign of its larger excursion
 let vdiff = v(outp) - v(outn)
 meas tran vdiff_base avg vdiff from=1.5u to=1.95u
 meas tran vdiff_max max vdiff from=2u to=4.5u
-let vdiff_peak = vdiff_max - vdiff_base
+meas tran vdiff_min min vdiff from=2u to=4.5u
+let vdiff_up = vdiff_max - vdiff_base
+let vdiff_down = vdiff_min - vdiff_base
+if vdiff_up > -vdiff_down
+  let vdiff_peak = vdiff_up
+else
+  let vdiff_peak = vdiff_down
+end
 print vdiff_peak
+
+* current that each baseline pin's source drives into the converter, at rest and
+* at both ends of the pulse
+let vblp_ua = -i(vblp) * 1e6
+let vbln_ua = -i(vbln) * 1e6
+meas tran vblp_rest_ua avg vblp_ua from=1.5u to=1.95u
+meas tran vblp_high_ua max vblp_ua from=2u to=4.5u
+meas tran vblp_low_ua min vblp_ua from=2u to=4.5u
+meas tran vbln_rest_ua avg vbln_ua from=1.5u to=1.95u
+meas tran vbln_high_ua max vbln_ua from=2u to=4.5u
+meas tran vbln_low_ua min vbln_ua from=2u to=4.5u
 
 meas tran outp_base avg v(outp) from=1.5u to=1.95u
 meas tran outn_base avg v(outn) from=1.5u to=1.95u

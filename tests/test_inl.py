@@ -42,3 +42,46 @@ def test_pulse_train_from_raw(simulated):
     percent, slope, _ = inl.inl(inputs, outputs)
     assert percent == pytest.approx(0.434524, rel=2e-3)
     assert slope == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["negative_rising", "negative_falling"])
+def test_negative_train_keeps_its_inl(simulated, name):
+    print(f"inl: {name}", flush=True)
+    inputs, outputs = inl.pulse_train(simulated / f"{name}.raw", 2e-6, 2.5e-6, 8)
+    assert sorted(inputs) == pytest.approx(-0.7 + np.arange(8) * 0.1, abs=1e-5)
+    inl.check_train(inputs, 0.0, -0.7)
+    percent, slope, _ = inl.inl(inputs, outputs)
+    assert percent == pytest.approx(0.434524, rel=2e-3)
+    assert slope == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["mixed_rising", "mixed_falling"])
+def test_mixed_train_keeps_its_inl(simulated, name):
+    print(f"inl: {name}", flush=True)
+    inputs, outputs = inl.pulse_train(simulated / f"{name}.raw", 2e-6, 2.5e-6, 8)
+    assert sorted(inputs) == pytest.approx(-0.35 + np.arange(8) * 0.1, abs=1e-5)
+    inl.check_train(inputs, -0.35, 0.35)
+    percent, slope, _ = inl.inl(inputs, outputs)
+    assert percent == pytest.approx(0.363095, rel=2e-3)
+    assert slope == pytest.approx(2.0, rel=1e-2)
+
+
+def test_train_read_with_one_sign_fails():
+    print("inl: a negative train read as positive", flush=True)
+    with pytest.raises(ValueError, match="do not span"):
+        inl.check_train(np.zeros(8), 0.0, -0.7)
+
+
+def test_train_short_of_its_range_fails():
+    with pytest.raises(ValueError, match="do not span"):
+        inl.check_train(np.arange(8) * 0.05, 0.0, 0.7)
+
+
+def test_train_with_two_pulses_clear_of_zero_fails():
+    with pytest.raises(ValueError, match="clear of zero"):
+        inl.check_train([0.0, 0.001, -0.7, 0.0, 0.7], -0.7, 0.7)
+
+
+def test_empty_range_fails():
+    with pytest.raises(ValueError, match="empty"):
+        inl.check_train([0.0, 0.0, 0.0], 0.3, 0.3)

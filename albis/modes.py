@@ -1,0 +1,53 @@
+"""Modes set by the baseline pins."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+GAIN = 2.0
+
+
+@dataclass(frozen=True)
+class Mode:
+    name: str
+    vblp: float
+    vbln: float
+    first: float
+    last: float
+
+    @property
+    def span(self):
+        return abs(self.last - self.first)
+
+    @property
+    def full_scale(self):
+        """Differential output range, nominal gain times the input range."""
+        return GAIN * self.span
+
+    @property
+    def rest(self):
+        """OUTP - OUTN with the front end at its baseline."""
+        return self.vblp - self.vbln
+
+    def amplitudes(self, count=8):
+        return np.linspace(self.first, self.last, count)
+
+    def at(self):
+        """Parameters of the pulse and INL testbenches for this mode."""
+        return {"vblp": self.vblp, "vbln": self.vbln, "afirst": self.first, "alast": self.last}
+
+
+# Pulse range at IN from the front end's baseline, first pulse to last
+MODES = (
+    Mode("positive", 0.85, 1.55, 0.0, 0.7),
+    Mode("negative", 1.55, 0.85, 0.0, -0.7),
+    Mode("bipolar", 1.2, 1.2, -0.35, 0.35),
+    Mode("wide", 0.5, 1.9, 0.0, 1.4),
+)
+
+
+def mode(name):
+    for candidate in MODES:
+        if candidate.name == name:
+            return candidate
+    raise KeyError(f"no mode named {name}")
