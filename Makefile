@@ -171,14 +171,21 @@ corners: venv netlist layout extracted $(MODEL)
 	    --verdict "$$verdict" --seconds $$seconds || exit 1; \
 	  [ $$status -eq 0 ]
 
-# Baselines over 200 mismatch samples at tt and ss_cold. The rows expect 30
-# samples, so a missed row exits 1 and is recorded; any other failure stops.
+# Baselines over 200 mismatch samples at tt and ss_cold in the positive mode, and
+# over 30 in each other mode. The rows expect 30 samples in the positive mode, so a
+# missed row exits 1 and is recorded; any other failure stops.
+MODES := negative bipolar wide
 mismatch: venv netlist layout extracted
-	@mkdir -p build/mismatch
+	rm -rf build/mismatch; mkdir -p build/mismatch
 	for corner in tt ss_cold; do \
-	  signoff sim $(CONFIG) baseline --corner $$corner --samples 200 | tee build/mismatch/$$corner.log; \
+	  signoff sim $(CONFIG) baseline --corner $$corner --samples 200 $(if $(JOBS),-j $(JOBS)) \
+	    --out build/mismatch/positive/$$corner | tee build/mismatch/positive_$$corner.log; \
 	  [ $${PIPESTATUS[0]} -le 1 ] || exit 1; \
-	  rm -rf build/mismatch/$$corner; cp -r build/signoff/albis.sim.baseline/spec/baseline build/mismatch/$$corner; \
+	  for mode in $(MODES); do \
+	    signoff sim $(CONFIG) baseline --corner $$corner --samples 30 $$($(PYTHON) -m albis.modes $$mode --pins) \
+	      $(if $(JOBS),-j $(JOBS)) --out build/mismatch/$$mode/$$corner | tee build/mismatch/$${mode}_$$corner.log; \
+	    [ $${PIPESTATUS[0]} -le 1 ] || exit 1; \
+	  done; \
 	done
 	$(PYTHON) -m albis.records mismatch build/mismatch runs/mismatch.md --plot doc/mismatch.png
 

@@ -1,5 +1,6 @@
 """Modes set by the baseline pins."""
 
+import argparse
 from dataclasses import dataclass
 
 import numpy as np
@@ -51,3 +52,18 @@ def mode(name):
         if candidate.name == name:
             return candidate
     raise KeyError(f"no mode named {name}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Testbench parameters of a mode, as signoff's --at flags.")
+    parser.add_argument("name", choices=[candidate.name for candidate in MODES])
+    parser.add_argument("--pins", action="store_true", help="the pin levels only")
+    args = parser.parse_args()
+    table = mode(args.name).at()
+    if args.pins:
+        table = {key: table[key] for key in ("vblp", "vbln")}
+    print(" ".join(f"--at {key}={value:g}" for key, value in table.items()))
+
+
+if __name__ == "__main__":
+    main()

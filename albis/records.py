@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from albis.inl import worst
+from albis.modes import MODES
 from albis.plot import pyplot
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -136,25 +137,34 @@ def hold(folder, out):
 
 
 def mismatch(folder, out, plot):
-    """Baseline spread of 200 samples a corner, from build/mismatch/CORNER."""
+    """Baseline spread in every mode, from build/mismatch/MODE/CORNER: 200 samples in the positive mode, 30 in the others."""
     lines = ["# Baseline mismatch", "",
              f"Made by `make mismatch` on {stamp()}, from the baseline testbench on the netlists "
-             f"that signoff/albis.toml simulates ({netlists()}), 200 fixed-seed mismatch samples at each corner. Errors are "
-             "each output's rest level against its pin's set value. The limit is 30 mV as mean "
-             "plus or minus 3 sigma.", "",
-             "| Corner | Output | Samples | Mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |",
-             "|---|---|---|---|---|---|"]
+             f"that signoff/albis.toml simulates ({netlists()}), with fixed-seed mismatch samples: 200 at "
+             "each corner in the positive mode and 30 in each other mode, whose pins `python3 -m albis.modes "
+             "MODE --pins` gives. Errors are each output's rest level against its pin's set value. The limit "
+             "is 30 mV as mean plus or minus 3 sigma.", "",
+             "| Mode | Corner | Output | Samples | Mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |",
+             "|---|---|---|---|---|---|---|"]
     histograms = {}
-    for corner_folder in sorted(Path(folder).iterdir()):
-        if not corner_folder.is_dir():
-            continue
-        for output, name in (("OUTP", "error_p_mv"), ("OUTN", "error_n_mv")):
-            groups = sampled(corner_folder, name)
-            values = np.concatenate(list(groups.values()))
-            mean, sigma, edge = spread(values)
-            print(f"records: mismatch {corner_folder.name} {output}: {mean:.2f} +- 3 x {sigma:.2f} mV", flush=True)
-            lines.append(f"| {corner_folder.name} | {output} | {values.size} | {mean:.2f} | {sigma:.2f} | {edge:.2f} |")
-            histograms[(corner_folder.name, output)] = values
+    found = {mode.name: Path(folder, mode.name) for mode in MODES}
+    for name, mode_folder in found.items():
+        if not mode_folder.is_dir():
+            raise FileNotFoundError(f"{mode_folder} is missing")
+        for corner_folder in sorted(path for path in mode_folder.iterdir() if path.is_dir()):
+            runs = corner_folder / "spec" / "baseline"
+            for output, figure in (("OUTP", "error_p_mv"), ("OUTN", "error_n_mv")):
+                groups = sampled(runs, figure, nominal=True)
+                if len(groups) != 1:
+                    raise ValueError(f"{runs} holds samples of {len(groups)} cases, one expected")
+                values = next(iter(groups.values()))
+                mean, sigma, edge = spread(values)
+                print(f"records: mismatch {name} {corner_folder.name} {output}: "
+                      f"{mean:.2f} +- 3 x {sigma:.2f} mV", flush=True)
+                lines.append(f"| {name} | {corner_folder.name} | {output} | {values.size} | "
+                             f"{mean:.2f} | {sigma:.2f} | {edge:.2f} |")
+                if name == "positive":
+                    histograms[(corner_folder.name, output)] = values
     Path(out).write_text("\n".join(lines) + "\n")
     if plot:
         draw_histograms(histograms, plot)

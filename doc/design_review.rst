@@ -8,9 +8,10 @@ run that covers it. The rows named in the last column are the specification's ro
 in ``signoff/albis.limits.toml`` unless the table says otherwise. Findings 9 and 10
 come from a later review of the first cut's common-mode servo, and findings 11 to 14
 from the review of the four-channel plan. Findings 15 and 16 come from the review
-of the drawn amplifier core, and 17 and 19 from the review of the plan to draw
-every leaf. The rows whose names begin with quad are the project's own and stand
-in ``signoff/albis.toml``; row pm_ni is locked in ``signoff/albis_ni.limits.toml``.
+of the drawn amplifier core, and 17 to 19 from the review of the plan to draw
+every leaf and to set modes by the baseline pins. The rows whose names begin with
+quad, and the modes' rows, are the project's own and stand in
+``signoff/albis.toml``; row pm_ni is locked in ``signoff/albis_ni.limits.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +217,22 @@ in ``signoff/albis.toml``; row pm_ni is locked in ``signoff/albis_ni.limits.toml
        45.2 to 49.2 deg under ni_nulling_bypassed (60.5 deg or more without
        it), pm_fda 43.2 to 48.8 deg under lead_caps_out (57.4 deg or more), and
        gain 1.714 to 1.758 under input_resistor_length (1.967 to 2.026).
+   * - 18
+     - The INL measurement read every peak with the positive sign, so a
+       negative pulse read about 0 and a negative train gave 0.0000 % against a
+       true 0.4898 %. A bipolar train holds both signs, so one sign for the
+       whole train could not mend it.
+     - high
+     - Each pulse is measured with the sign of its source's largest excursion
+       (``albis/inl.py``). The INL testbench writes its programmed first and
+       last amplitude with the waves, and the measurement fails when the
+       measured inputs do not reach both ends within 2 % of the span, or when
+       fewer than three are clear of zero. The INL is given against the mode's
+       own full scale, twice the input span.
+     - pytest cases with a negative train (0.4345 %) and a mixed train
+       (0.3631 %) of known INL, each in rising and falling order, and the
+       project's rows inl_negative, inl_bipolar and inl_wide in
+       ``signoff/albis.toml`` at every corner.
    * - 19
      - signoff's extraction makes every finger an instance (497 in albis_fda, 236
        in each albis_ni), so drawing more leaves drives CI past 30 minutes. A

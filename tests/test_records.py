@@ -183,3 +183,23 @@ def test_layout_record_without_pex_fails(tmp_path):
 def test_layout_record_of_a_leaf_never_run_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         records.layout(tmp_path, ["leaf"], tmp_path, tmp_path / "layout.md")
+
+
+def test_mismatch_record_reads_every_mode(tmp_path):
+    print("records: baseline mismatch in every mode", flush=True)
+    for mode in ("positive", "negative", "bipolar", "wide"):
+        runs = tmp_path / "mismatch" / mode / "tt" / "spec" / "baseline"
+        runs.mkdir(parents=True)
+        for sample, error in ((1, 1.0), (2, 3.0)):
+            write_log(runs, f"tt_sample_{sample}", f"error_p_mv = {error}\nerror_n_mv = {-error}\n")
+        write_log(runs, "tt_vbln_1.2_vblp_1.2", "error_p_mv = 50\nerror_n_mv = 50\n")
+    records.mismatch(tmp_path / "mismatch", tmp_path / "mismatch.md", None)
+    table = (tmp_path / "mismatch.md").read_text()
+    assert "| wide | tt | OUTP | 2 | 2.00 | 1.41 | 6.24 |" in table
+    assert "| negative | tt | OUTN | 2 | -2.00 | 1.41 | -6.24 |" in table
+
+
+def test_mismatch_record_needs_every_mode(tmp_path):
+    (tmp_path / "mismatch" / "positive").mkdir(parents=True)
+    with pytest.raises(FileNotFoundError):
+        records.mismatch(tmp_path / "mismatch", tmp_path / "mismatch.md", None)
