@@ -28,7 +28,7 @@ CROSSING_BENCHES := block_bias block_fda block_ni pulse ac loop_fda loop_ni star
 AMP ?= 0.35
 CORNER ?= tt
 
-.PHONY: venv netlist symbols gmid blocks layout extracted margins model linearity extract typ pulse curves datasheet hold corners mismatch quad-mismatch crosstalk crossings test clean
+.PHONY: venv netlist symbols gmid blocks layout extracted margins model linearity extract typ pulse curves datasheet hold corners modes mismatch quad-mismatch crosstalk crossings test clean
 
 venv: $(VENV)/bin/python
 
@@ -170,6 +170,36 @@ corners: venv netlist layout extracted $(MODEL)
 	  $(PYTHON) -m albis.records corners build/signoff/albis/spec/table.md runs/corners.md \
 	    --verdict "$$verdict" --seconds $$seconds || exit 1; \
 	  [ $$status -eq 0 ]
+
+# Each mode's transfer at tt, then at every corner its pin currents with pulses
+# to both ends of its range, and the settling after the pins change the mode,
+# moved together and one 10 us ahead of the other. Pulses other than 0.35 V miss
+# the function rows and exit 1; any other failure stops.
+MODE_CHANGES := positive:negative negative:positive positive:bipolar bipolar:positive positive:wide wide:positive
+MODE_CORNERS := tt ss_cold ss_hot ff_hot
+modes: venv netlist layout extracted
+	rm -rf build/modes; mkdir -p build/modes
+	signoff sim $(CONFIG) inl --corner tt > build/modes/inl.log 2>&1 || { tail -n 20 build/modes/inl.log; exit 1; }
+	cp -r build/signoff/albis.sim.inl/spec/inl build/modes/inl
+	$(MAKE) $(MODE_CORNERS:%=build/modes/%.done)
+	$(PYTHON) -m albis.modes_record build/modes runs/modes.md --plot doc/modes_transfer.png
+
+build/modes/%.done:
+	for mode in positive $(MODES); do \
+	  for end in $$($(PYTHON) -m albis.modes $$mode --ends); do \
+	    signoff sim $(CONFIG) pulse --corner $* $$($(PYTHON) -m albis.modes $$mode --pins) --at amp=$${end#*:} \
+	      --out build/modes/pins/$${mode}_$${end%%:*}/$* >> build/modes/$*.log 2>&1; \
+	    [ $$? -le 1 ] || { tail -n 20 build/modes/$*.log; exit 1; }; \
+	  done; \
+	done
+	for change in $(MODE_CHANGES); do \
+	  from=$${change%%:*}; to=$${change#*:}; folder=build/modes/change/$${from}_to_$$to/$*; \
+	  signoff sim $(BLOCKS) modechange --corner $* $$($(PYTHON) -m albis.modes $$from --change $$to) \
+	    --at tp=2u --at tn=2u,12u --out $$folder/together_or_vblp_first >> build/modes/$*.log 2>&1 || exit 1; \
+	  signoff sim $(BLOCKS) modechange --corner $* $$($(PYTHON) -m albis.modes $$from --change $$to) \
+	    --at tp=12u --at tn=2u --out $$folder/vbln_first >> build/modes/$*.log 2>&1 || exit 1; \
+	done
+	touch $@
 
 # Baselines over 200 mismatch samples at tt and ss_cold in the positive mode, and
 # over 30 in each other mode. The rows expect 30 samples in the positive mode, so a

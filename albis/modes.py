@@ -56,10 +56,22 @@ def mode(name):
 
 def main():
     parser = argparse.ArgumentParser(description="Testbench parameters of a mode, as signoff's --at flags.")
-    parser.add_argument("name", choices=[candidate.name for candidate in MODES])
+    names = [candidate.name for candidate in MODES]
+    parser.add_argument("name", choices=names)
     parser.add_argument("--pins", action="store_true", help="the pin levels only")
+    parser.add_argument("--change", choices=names, help="the pins' levels before and after a change to this mode")
+    parser.add_argument("--ends", action="store_true", help="INDEX:AMPLITUDE of each pulse to an end of the range")
     args = parser.parse_args()
-    table = mode(args.name).at()
+    chosen = mode(args.name)
+    if args.ends:
+        amplitudes = [amplitude for amplitude in (chosen.first, chosen.last) if amplitude != 0]
+        print(" ".join(f"{index}:{amplitude:g}" for index, amplitude in enumerate(amplitudes)))
+        return
+    if args.change:
+        target = mode(args.change)
+        table = {"vblp_from": chosen.vblp, "vbln_from": chosen.vbln, "vblp_to": target.vblp, "vbln_to": target.vbln}
+    else:
+        table = chosen.at()
     if args.pins:
         table = {key: table[key] for key in ("vblp", "vbln")}
     print(" ".join(f"--at {key}={value:g}" for key, value in table.items()))
