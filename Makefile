@@ -28,7 +28,7 @@ CROSSING_BENCHES := block_bias block_fda block_ni pulse ac loop_fda loop_ni star
 AMP ?= 0.35
 CORNER ?= tt
 
-.PHONY: venv netlist symbols gmid blocks layout extracted margins model linearity extract typ pulse curves datasheet hold corners mismatch quad-mismatch crosstalk crossings test clean
+.PHONY: venv netlist symbols gmid blocks layout extracted margins model model-modes linearity extract typ pulse curves datasheet hold corners mismatch quad-mismatch crosstalk crossings test clean
 
 venv: $(VENV)/bin/python
 
@@ -74,6 +74,14 @@ $(MODEL): model/albis.va
 
 model: venv netlist layout extracted $(MODEL)
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The model against the transistors in each mode of albis/modes.py, by its
+# index, at tt and ss_cold. Every run fits the model in the positive mode first.
+model-modes: venv netlist layout extracted $(MODEL)
+	start=$$(date +%s); \
+	signoff sim $(CONFIG) model --corner tt,ss_cold --at mode=0,1,2,3 -j 4 || exit 1; \
+	$(PYTHON) -m albis.model_modes build/signoff/albis.sim.model/spec/model runs/model_modes.md \
+	  --corners tt ss_cold --since $$start
 
 # The model's linearity sweep and pile-up at tt and ss_cold, beside the
 # transistors' INL. A missed INL row exits 1, so read the figures; any other

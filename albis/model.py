@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from albis import ngspice, noise, raw
+from albis.modes import MODES
 from albis.pulse import peak
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,9 @@ FIRST_PULSE, SPACING = 4.5e-6, 2.5e-6
 STOP = FIRST_PULSE + len(PULSES) * SPACING
 PARAMETERS = ["gain", "rin", "f0", "q", "slew_rate", "c3", "density"]
 
+# First pulse of a mode's train
+MODE_FIRST = 2e-6
+
 
 def stimulus():
     """The front end's source as a B-source expression of time."""
@@ -35,6 +39,40 @@ def stimulus():
     pulses = " + ".join(f"{amplitude} * crrc4(time - {FIRST_PULSE + index * SPACING})"
                         for index, amplitude in enumerate(PULSES))
     return f"{{vfe}} + {ramp} + {pulses}"
+
+
+def mode_amplitudes(mode):
+    """Half and full scale of each side of a mode's pulse range that is not zero."""
+    return [end * scale for end in (mode.last, mode.first) if end for scale in (0.5, 1.0)]
+
+
+def train(amplitudes, first=MODE_FIRST):
+    """A B-source expression of pulses one SPACING apart from `first`, on the front-end level."""
+    pulses = " + ".join(f"{amplitude:.6g} * crrc4(time - {first + index * SPACING:.6g})"
+                        for index, amplitude in enumerate(amplitudes))
+    return f"{{vfe}} + {pulses}"
+
+
+def train_stop(amplitudes, first=MODE_FIRST):
+    return first + len(amplitudes) * SPACING
+
+
+def pins(mode):
+    """The line that sets a mode's pin levels, placed after the fixture's own, which it overrides."""
+    return f".param vblp={mode.vblp:g} vbln={mode.vbln:g}\n"
+
+
+def selected_mode(text):
+    """The mode that SIGNOFF_MODE names by its index in albis.modes.MODES, or None where it is unset."""
+    if text is None or text == "":
+        return None
+    try:
+        number = float(text)
+    except ValueError:
+        number = None
+    if number is None or not number.is_integer() or not 0 <= number < len(MODES):
+        raise ValueError(f"mode {text!r} is not an index of albis.modes.MODES (0 to {len(MODES) - 1})")
+    return MODES[int(number)]
 
 
 def transistor_decks(header, netlist):
@@ -77,21 +115,47 @@ write fit_tran.raw v(fe) v(outp) v(outn)
     return small, large
 
 
-def model_deck(name, values, source, analysis, noise=False):
+def transistor_mode_deck(header, netlist, mode):
+    """The transient deck of the converter on transistors with a mode's pins and pulses."""
+    amplitudes = mode_amplitudes(mode)
+    return f"""* ALBIS model comparison, {mode.name} mode
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/albis.spice
+.include {ROOT}/benches/fixture.spice
+{pins(mode)}.option method=gear reltol=1e-4
+
+vsupply vdd 0 {{vdd}}
+iref 0 iref 10u
+bfe fe 0 v = {train(amplitudes)}
+xdut in inref vblp vbln iref outp outn vdd 0 albis
+
+.control
+save v(outp) v(outn) v(fe) v(vblp) v(vbln)
+tran 1n {train_stop(amplitudes):.6g}
+write mode_tran.raw v(fe) v(outp) v(outn) v(vblp) v(vbln)
+.endc
+.end
+"""
+
+
+def model_deck(name, values, source, analysis, noise=False, mode=None):
     """A deck of the model on the converter's fixture, driven by the `source` line at node fe.
 
     A transient writes the source and both outputs to NAME.raw, and a noise
-    analysis (noise set) its output spectrum.
+    analysis (noise set) its output spectrum. A mode sets the pins, which the
+    transient then writes as well.
     """
     settings = " ".join(f"{key}={values[key]:.9g}" for key in PARAMETERS)
+    nodes = "v(fe) v(outp) v(outn)" + " v(vblp) v(vbln)" * (mode is not None)
     if noise:
         control = f"{analysis}\nsetplot noise1\nwrite {name}.raw onoise_spectrum"
     else:
-        control = f"save v(outp) v(outn) v(fe)\n{analysis}\nwrite {name}.raw v(fe) v(outp) v(outn)"
+        control = f"save {nodes}\n{analysis}\nwrite {name}.raw {nodes}"
     return f"""* ALBIS model, {name}
 .include {ROOT}/model/albis_model.spice
 .include {ROOT}/benches/fixture.spice
-.param vdd=3.3
+{pins(mode) if mode else ""}.param vdd=3.3
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {{vdd}}
@@ -253,6 +317,37 @@ def compare(values, peaks):
     return max(abs(error) for error in errors.values()), model_peaks, errors
 
 
+def mode_peaks(path, mode, amplitudes):
+    """Signed peak of each pulse of a mode's train, after a check that the pins are the mode's."""
+    traces = raw.read(path, ["time", "v(fe)", "v(outp)", "v(outn)", "v(vblp)", "v(vbln)"])
+    for pin, wanted in (("v(vblp)", mode.vblp), ("v(vbln)", mode.vbln)):
+        level = float(np.median(np.real(traces[pin])))
+        if abs(level - wanted) > 0.01:
+            raise ValueError(f"{path}: {pin[2:-1]} sits at {level:.4f} V, not the {mode.name} mode's {wanted:g} V")
+    time = np.real(traces["time"])
+    wave = np.real(traces["v(outp)"] - traces["v(outn)"])
+    heights = []
+    for index, amplitude in enumerate(amplitudes):
+        begin = MODE_FIRST + index * SPACING
+        heights.append(peak(time, wave, begin, begin + SPACING - 0.35e-6, (begin - 0.3e-6, begin - 0.02e-6),
+                            sign=1 if amplitude > 0 else -1)[0])
+    return heights
+
+
+def compare_mode(values, mode, header, netlist):
+    """Transistors' and model's peaks, and the model's error in %, at each of a mode's amplitudes."""
+    amplitudes = mode_amplitudes(mode)
+    ngspice.run("mode_tran", transistor_mode_deck(header, netlist, mode))
+    deck = model_deck("mode_model", values, f"bfe fe 0 v = {train(amplitudes)}",
+                      f"tran 1n {train_stop(amplitudes):.6g}", mode=mode)
+    ngspice.run("mode_model", deck, osdi=[OSDI])
+    folder = ngspice.folder()
+    transistors = mode_peaks(folder / "mode_tran.raw", mode, amplitudes)
+    model = mode_peaks(folder / "mode_model.raw", mode, amplitudes)
+    return [(amplitude, measured, modelled, 100 * (modelled - measured) / measured)
+            for amplitude, measured, modelled in zip(amplitudes, transistors, model)]
+
+
 def write_parameters(values, path):
     """The fitted parameters, one "name = value" a line."""
     lines = [f"{key} = {values[key]:.9g}" for key in PARAMETERS]
@@ -281,6 +376,10 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist or not Path(netlist).is_file():
         raise SystemExit("model: SIGNOFF_NETLIST is not set or missing")
+    try:
+        mode = selected_mode(os.environ.get("SIGNOFF_MODE"))
+    except ValueError as error:
+        raise SystemExit(f"model: {error}") from None
 
     print("model: transistors, frequency response and noise", file=sys.stderr)
     small, large = transistor_decks(ngspice.header(), netlist)
@@ -300,6 +399,20 @@ def main():
     for amplitude in COMPARED:
         print(f"model: {amplitude} V pulse, transistors {peaks[amplitude]:.5f} V, model {model_peaks[amplitude]:.5f} V,"
               f" {errors[amplitude]:+.3f} %", file=sys.stderr)
+
+    # Compare in the mode that SIGNOFF_MODE names
+    if mode is not None:
+        print(f"model: {mode.name} mode, transistors and model", file=sys.stderr)
+        compared = compare_mode(values, mode, ngspice.header(), netlist)
+        for number, (amplitude, measured, modelled, difference) in enumerate(compared, 1):
+            print(f"model: {mode.name} mode, {amplitude:+g} V pulse, transistors {measured:.5f} V,"
+                  f" model {modelled:.5f} V, {difference:+.3f} %", file=sys.stderr)
+            print(f"mode_pulse{number}_v = {amplitude:.6g}")
+            print(f"mode_pulse{number}_transistors_v = {measured:.6g}")
+            print(f"mode_pulse{number}_model_v = {modelled:.6g}")
+            print(f"mode_pulse{number}_error_pct = {difference:.6g}")
+        print(f"mode_index = {MODES.index(mode)}")
+        print(f"mode_error_pct = {max(abs(row[3]) for row in compared):.6g}")
     print(f"gain_source = {gain_source:.6g}")
     print(f"gain = {values['gain']:.6g}")
     print(f"rin_kohm = {values['rin'] / 1e3:.6g}")
