@@ -147,11 +147,12 @@ def model_deck(name, values, source, analysis, noise=False, mode=None):
     transient then writes as well.
     """
     settings = " ".join(f"{key}={values[key]:.9g}" for key in PARAMETERS)
-    nodes = "v(fe) v(outp) v(outn)" + " v(vblp) v(vbln)" * (mode is not None)
+    pin_nodes = " v(vblp) v(vbln)" * (mode is not None)
     if noise:
         control = f"{analysis}\nsetplot noise1\nwrite {name}.raw onoise_spectrum"
     else:
-        control = f"save {nodes}\n{analysis}\nwrite {name}.raw {nodes}"
+        control = (f"save v(outp) v(outn) v(fe){pin_nodes}\n{analysis}\n"
+                   f"write {name}.raw v(fe) v(outp) v(outn){pin_nodes}")
     return f"""* ALBIS model, {name}
 .include {ROOT}/model/albis_model.spice
 .include {ROOT}/benches/fixture.spice

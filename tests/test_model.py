@@ -87,6 +87,7 @@ def test_model_deck_sets_the_mode_pins_after_the_fixture():
     values = {key: 1.0 for key in model.PARAMETERS}
     plain = model.model_deck("plain", values, "bfe fe 0 v = {vfe}", "tran 1n 1u")
     assert ".param vblp" not in plain and "v(vblp)" not in plain
+    assert "save v(outp) v(outn) v(fe)\ntran 1n 1u\nwrite plain.raw v(fe) v(outp) v(outn)\n" in plain
     wide = model.model_deck("wide", values, "bfe fe 0 v = {vfe}", "tran 1n 1u", mode=modes.mode("wide"))
     assert wide.index("fixture.spice") < wide.index(".param vblp=0.5 vbln=1.9")
     assert "write wide.raw v(fe) v(outp) v(outn) v(vblp) v(vbln)" in wide
