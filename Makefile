@@ -28,7 +28,7 @@ CROSSING_BENCHES := block_bias block_fda block_ni pulse ac loop_fda loop_ni star
 AMP ?= 0.35
 CORNER ?= tt
 
-.PHONY: venv netlist symbols gmid blocks layout extracted margins model linearity extract typ pulse curves datasheet hold corners mismatch quad-mismatch crosstalk crossings test clean
+.PHONY: venv netlist symbols gmid blocks layout extracted margins model linearity extract typ pulse curves datasheet hold corners mismatch quad-mismatch crosstalk overload crossings test clean
 
 venv: $(VENV)/bin/python
 
@@ -201,6 +201,25 @@ CROSSTALK := signoff sim $(CONFIG) quad_pulse --corner tt --at cdec=0,100n,1u --
 crosstalk: venv netlist layout extracted
 	$(CROSSTALK) $(if $(JOBS),-j $(JOBS)); status=$$?; [ $$status -le 1 ]
 	$(PYTHON) -m albis.records quad crosstalk build/crosstalk/spec/quad_pulse runs/crosstalk.md --command "$(CROSSTALK)"
+
+# The quiet channel's baseline while channels 1 to 3 are overloaded for 3 us,
+# against the baseline pins' decoupling, at four corners, each corner in its own
+# output folder. No row reads the bench, so signoff should exit 0; 1 (a missed
+# row elsewhere) is recorded and any other status stops. JOBS=N limits the runs side by side.
+OVERLOAD_CORNERS := tt ss_cold ss_hot ff_hot
+OVERLOAD_CDEC := 1u,10u
+OVERLOAD := signoff sim $(BLOCKS) quad_overload --corner C --at cdec=$(OVERLOAD_CDEC) --out build/overload/C
+overload: venv netlist layout extracted
+	@mkdir -p build/overload
+	start=$$(date +%s); \
+	for corner in $(OVERLOAD_CORNERS); do \
+	  signoff sim $(BLOCKS) quad_overload --corner $$corner --at cdec=$(OVERLOAD_CDEC) \
+	    --out build/overload/$$corner $(if $(JOBS),-j $(JOBS)) | tee build/overload/$$corner.log; \
+	  status=$${PIPESTATUS[0]}; echo $$status > build/overload/$$corner.exit; \
+	  [ $$status -le 1 ] || exit 1; \
+	done; \
+	$(PYTHON) -m albis.overload build/overload runs/overload.md --command "$(OVERLOAD)" \
+	  --corners $(OVERLOAD_CORNERS) --seconds $$(( $$(date +%s) - start ))
 
 # Recovery after the outputs were held at VDD for 0.5 and 5 us, 30 samples
 hold: venv netlist layout extracted
