@@ -28,7 +28,7 @@ CROSSING_BENCHES := block_bias block_fda block_ni pulse ac loop_fda loop_ni star
 AMP ?= 0.35
 CORNER ?= tt
 
-.PHONY: venv netlist symbols gmid blocks layout extracted margins model linearity extract typ pulse curves datasheet hold corners mismatch quad-mismatch crosstalk crossings test clean
+.PHONY: venv netlist symbols gmid blocks layout extracted margins model linearity extract typ pulse curves datasheet hold corners mismatch quad-mismatch crosstalk crossings ranges test clean
 
 venv: $(VENV)/bin/python
 
@@ -211,6 +211,30 @@ hold: venv netlist layout extracted
 	  rm -rf build/hold/$$corner; cp -r build/signoff/albis_blocks.sim.hold/spec/hold build/hold/$$corner; \
 	done
 	$(PYTHON) -m albis.records hold build/hold runs/hold.md
+
+# The ranges testbench in each mode at the four corners, on the schematics for
+# the device margins and on the extraction for the node levels and slopes. Each
+# run set has its own output folder, since signoff empties it first. Exit
+# status 1 (a missed row) goes on, because albis.ranges raises on any figure
+# that a run did not print. Any other status stops. JOBS=N limits the runs side
+# by side.
+RANGES := build/ranges
+RANGES_CORNERS := tt,ss_cold,ss_hot,ff_hot
+ranges: venv netlist layout extracted
+	start=$$(date +%s); \
+	rm -rf $(RANGES); mkdir -p $(RANGES); \
+	$(PYTHON) -m albis.ranges modes > $(RANGES)/modes.txt || exit 1; \
+	while read mode vblp vbln amp; do \
+	  for netlist in schematic extracted; do \
+	    if [ $$netlist = schematic ]; then choice=--schematic; else choice="--at devices=0"; fi; \
+	    command="signoff sim $(BLOCKS) ranges --corner $(RANGES_CORNERS) --at vblp=$$vblp --at vbln=$$vbln --at amp=$$amp $$choice $(if $(JOBS),-j $(JOBS)) --out $(RANGES)/$$mode/$$netlist"; \
+	    echo "$$command" | tee -a $(RANGES)/commands.txt; \
+	    $$command < /dev/null > $(RANGES)/$$mode.$$netlist.log 2>&1; status=$$?; \
+	    tail -n 2 $(RANGES)/$$mode.$$netlist.log | cut -c 1-200; \
+	    [ $$status -le 1 ] || { echo "ranges: signoff exited with $$status on $$mode, $$netlist"; exit 1; }; \
+	  done; \
+	done < $(RANGES)/modes.txt; \
+	$(PYTHON) -m albis.ranges record $(RANGES) runs/ranges.md --seconds $$(( $$(date +%s) - start ))
 
 # Each block's shortest testbench and the converter's at the crossings, one
 # folder a bench so that make -j runs the benches side by side. A missed row
