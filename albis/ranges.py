@@ -256,19 +256,19 @@ def front_end(runs, mode):
 
 
 def in_devices(path=RNET):
-    """Devices of the extracted FDA network with a terminal on IN, by model."""
+    """Devices of the extracted FDA network with a terminal on IN, each with its model."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
-    models = {}
+    found = []
     for line in path.read_text().splitlines():
         fields = line.split()
         if fields and fields[0][0] in "Xx" and "IN" in fields[1:-1]:
             model = next(field for field in reversed(fields) if "=" not in field)
-            models[model] = models.get(model, 0) + 1
-    if not models:
+            found.append(f"{fields[0]} ({model})")
+    if not found:
         raise ValueError(f"no device on IN in {path}")
-    return models
+    return found
 
 
 def millivolts(value):
@@ -290,7 +290,7 @@ def record(folder, out, seconds):
     table = {mode.name: margins(runs, mode) for mode in MODES}
     minutes, rest = divmod(int(round(seconds)), 60)
 
-    # Run and method
+    # Describe the run
     lines = ["# Signal ranges in each mode", "",
              f"Made by `make ranges` on {stamp()}. The target took {minutes} min {rest} s and ran these commands:", ""]
     lines += [f"    {command}" for command in commands]
@@ -308,22 +308,23 @@ def record(folder, out, seconds):
               "rest minus margin is what the signal takes. The last two columns, at twice full scale, are "
               "for information.", ""]
 
-    # Findings
+    # List the items that fail or are tight
     findings = [(mode, row) for mode in MODES for row in table[mode.name] if row["status"] != "holds"]
     lines += ["## Items that fail or are tight", ""]
     if findings:
         lines += ["| Mode | Item | Status | Corner | Margin (mV) | Device | Item at rest (mV) | "
-                  "Device's Vds at rest (mV) | Device's Vdsat at rest (mV) |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+                  "Taken by the pulse (mV) | Device's Vds at rest (mV) | Device's Vdsat at rest (mV) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for mode, row in findings:
             lines.append(f"| {mode.name} | {row['item'].words} | {row['status']} | {row['corner']} | "
                          f"{millivolts(row['margin'])} | {row['device']} | {millivolts(row['rest'])} | "
-                         f"{millivolts(row['vds'])} | {millivolts(row['vdsat'])} |")
+                         f"{millivolts(row['rest'] - row['margin'])} | {millivolts(row['vds'])} | "
+                         f"{millivolts(row['vdsat'])} |")
     else:
         lines.append(f"Every item holds at least {TIGHT * 1e3:.0f} mV in every mode.")
     lines.append("")
 
-    # Margins per mode
+    # Tabulate the margins
     lines += ["## Margins per mode", ""]
     for mode in MODES:
         lines += [f"### {mode.name.capitalize()}", "",
@@ -336,7 +337,7 @@ def record(folder, out, seconds):
                          f"({row['double_corner']}) | {row['double_device']} |")
         lines.append("")
 
-    # Node levels
+    # Compare the node levels
     lines += ["## Node levels on both netlists", "",
               "Each item's nodes at its worst corner over the full-scale pulse, on the schematics and on the "
               "extraction, with the largest difference (extraction minus schematics) at any corner.", ""]
@@ -350,15 +351,14 @@ def record(folder, out, seconds):
                              f"{extracted:.3f} | {gap * 1e3:+.1f} |")
         lines.append("")
 
-    # Front end's peak
-    models = in_devices()
-    reached = ", ".join(f"{count} {model}" for model, count in sorted(models.items()))
+    # Tabulate the peak at IN
+    reached = ", ".join(in_devices())
     lines += ["## Front end's peak at IN", "",
-              f"In the extraction of albis_fda_rnet, IN reaches {reached} (the first segment of the input "
-              "resistor, poly on field oxide with no junction) besides wiring capacitance, so nothing on IN can "
-              "clamp. The front end's 1 kOhm and the input resistor divide the source's peak, so IN stays below "
-              "it. The table gives the corner at which IN comes nearest a rail, and the peak of OUTP - OUTN "
-              "over the source's pulse (2 is the nominal gain).", "",
+              f"In {RNET}, besides wiring capacitance, IN is a terminal of {reached} only. That is the first "
+              "segment of the input resistor, a poly resistor with no junction on IN, so nothing can clamp IN. "
+              "The front end's 1 kOhm and the input resistor divide the source's pulse, so IN stays below the "
+              "source's peak. The table gives the corner at which IN comes nearest a rail, and the peak of "
+              "OUTP - OUTN over the source's pulse (2 is the nominal gain).", "",
               "| Mode | Corner | Source's peak (V) | IN high (V) | IN low (V) | VDD (V) | Room to the nearer rail (mV) | "
               "SUMP high (V) | Peak gain | At twice full scale: IN high (V) | IN low (V) | Peak gain |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -369,7 +369,7 @@ def record(folder, out, seconds):
                      f"{peak['double_high']:.3f} | {peak['double_low']:.3f} | {peak['double_gain']:.4f} |")
     lines.append("")
 
-    # Slew
+    # Tabulate the slopes
     lines += ["## Slew", "",
               "The deck follows the full-scale pulse with a step of the same height and 5 ns edges, the fastest "
               "edge of that height that the chain passes. Where the step is too small to steer the input pairs "
@@ -377,7 +377,8 @@ def record(folder, out, seconds):
               "ratio of the step's slope to the pulse's, in the same direction, over the waves named. Linear is "
               "the pulse's largest slope of OUTP - OUTN over the source's, divided by the peak gain, so a pulse "
               f"that keeps its shape gives 1. A peak counts as slew-limited if linear is below {LINEAR} or the "
-              "headroom of OUTP - OUTN is 1 or less. Each mode is shown at its corner of least headroom, on the "
+              "headroom of OUTP - OUTN is 1 or less. Where the outputs clip at twice full scale, the peak gain "
+              "falls and linear rises above 1. Each mode is shown at its corner of least headroom, on the "
               "extraction.", "",
               "| Mode | Corner | Wave | Pulse (V/us) | Step (V/us) | Headroom | Linear | Slew-limited | "
               "Twice full scale: headroom | Linear |",

@@ -71,3 +71,8 @@ def test_run_in_the_wrong_mode_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         ranges.figures(tmp_path / "run.log")
+
+
+def test_devices_on_in_leave_out_wiring():
+    print("ranges: devices on IN", flush=True)
+    assert ranges.in_devices(CASES / "ranges_rnet.txt") == ["X68 (rppd)"]
