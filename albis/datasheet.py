@@ -2,11 +2,13 @@
 
 import argparse
 import json
+import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
+from albis.modes import GAIN, MODES
 from albis.records import drawn, netlists
 
 README_START = "<!-- results table: written by make datasheet (albis/datasheet.py) -->"
@@ -94,16 +96,142 @@ def status(cells):
     return cells[7].strip() or "not measured"
 
 
-def spec_rows(rows, quad, config):
+def group(name):
+    """The datasheet table of a row: the four channels', a mode's or the main one."""
+    if name.startswith("quad_"):
+        return "quad"
+    if name.rsplit("_", 1)[-1] in {candidate.name for candidate in MODES}:
+        return "mode"
+    return "main"
+
+
+def spec_rows(rows, kind, config):
     header = ["Row", "Name", "Limit", "Worst", "Where", "Source", "Status"]
     body = []
     for name, stretch, cells in rows:
-        if name.startswith("quad_") != quad:
+        if group(name) != kind:
             continue
         worst = f"{cells[2]} {cells[3]}".strip() if cells[2] else "no value"
         body.append([cells[0], name, f"{cells[1]} {cells[3]}".strip(), worst, cells[4] or "-", source(name, config),
                      status(cells)])
     return [header] + body
+
+
+def worst_of(rows, name):
+    """The worst figure of a row of the sign-off table, as a number."""
+    for row_name, _, cells in rows:
+        if row_name == name:
+            if not cells[2]:
+                raise ValueError(f"row {name} has no value in the sign-off run")
+            return float(cells[2])
+    raise ValueError(f"the sign-off run has no row {name}")
+
+
+def mode_table(rows):
+    """Each mode's pins, range, noise and dynamic range, the noise from the mode's own row."""
+    header = ["Mode", "VBLP (V)", "VBLN (V)", "Pulse at IN (V)", "OUTP - OUTN (V)", "Noise, worst (uV)",
+              "Dynamic range (dB)"]
+    body = []
+    for candidate in MODES:
+        noise = worst_of(rows, "noise" if candidate.name == "positive" else f"noise_{candidate.name}")
+        outputs = sorted((candidate.rest + GAIN * candidate.first, candidate.rest + GAIN * candidate.last))
+        reach = GAIN * max(abs(candidate.first), abs(candidate.last))
+        body.append([candidate.name, f"{candidate.vblp:g}", f"{candidate.vbln:g}",
+                     f"{candidate.first:+g} to {candidate.last:+g}", f"{min(outputs):+.1f} to {max(outputs):+.1f}",
+                     f"{noise:.1f}", f"{20 * math.log10(reach / noise * 1e6):.1f}"])
+    return [header] + body
+
+
+def mode_changes(table):
+    """The slowest settling of each mode change over the corners, from the table of runs/modes.md."""
+    worst = {}
+    for source, target, order, corner, settle, error, final in table[1:]:
+        key = (source, target, order)
+        current = worst.get(key)
+        if settle == "not settled":
+            text = f"not settled at {corner}, {float(final):.0f} mV at 60 us"
+            worst[key] = (float("inf"), text if current is None or current[0] != float("inf") else current[1] + "; " + text)
+        elif current is None or float(settle) > current[0]:
+            worst[key] = (float(settle), f"{float(settle):.2f} ({corner})")
+    header = ["From", "To", "Pins", "Slowest settling over the corners (us)"]
+    return [header] + [[*key, text] for key, (_, text) in worst.items()]
+
+
+def modes_section(rows, modes, records, stamp, runs):
+    """The section on the modes that the baseline pins set."""
+    wide = [cells for name, _, cells in rows if name.endswith("_wide")]
+    wide_met = bool(wide) and all(status(cells).startswith("met") for cells in wide)
+    found = sections(runs / "modes.md")
+    return [
+        "## Modes",
+        "",
+        "The baseline pins choose the polarity and the range of the input, with no change to the circuit. The FDA's "
+        "output common mode is the mean of VBLP and VBLN, 1.2 V in every mode, and each non-inverting stage is "
+        "referred to the opposite pin, so OUTP rests at VBLP, OUTN rests at VBLN and OUTP - OUTN is twice the "
+        "pulse plus VBLP - VBLN. The positive mode is the one that the specification describes. The dynamic range "
+        "is the largest output excursion from rest over the worst noise of the mode's own row.",
+        "",
+        *markdown(mode_table(rows)),
+        "",
+        "Each mode has its own rows in signoff/albis.toml, with the specification's limits for gain, INL, noise and "
+        "both baselines, in the mode's pin setting and input range. The INL is taken against the mode's own full "
+        "scale, twice its input range. The baseline rows are nominal, and runs/mismatch.md holds 30 mismatch "
+        "samples of each mode at tt and ss_cold (see Baselines). From the same sign-off run:",
+        "",
+        *markdown(modes),
+        "",
+        ("Every row of the wide mode is met at every corner, so the wide mode holds: you can use 2.8 V peak to "
+         "peak of differential output, twice the specification's range." if wide_met else
+         "The wide mode misses a row, so its range is not offered; see What is not met."),
+        "",
+        "The signal's headroom was checked in each mode over its full-scale pulses at the four corners, as the "
+        "least Vds - Vdsat of every device that must stay saturated, on the schematics, with the node levels "
+        f"confirmed on the extraction ({stamp('ranges')}, runs/ranges.md). These items fail or have less than "
+        "100 mV:",
+        "",
+        *markdown(sections(runs / "ranges.md")["Items that fail or are tight"][0]),
+        "",
+        "The one item below zero, the FDA's trim sinks MF5 and MF6 at ff_hot, is 45 mV into triode already at "
+        "rest in every mode, and the pulse takes at most 16 mV more, so it belongs to the bias point and not to "
+        "the modes. The trim sinks sit inside the servo's loop, which sets their current whatever their output "
+        "resistance, and every row is met there. Only the wide mode's own signal makes an item tight, the "
+        "non-inverting stage's tail on OUTP at ss_cold, whose input reaches 1.91 V on a 3.0 V supply. The front "
+        "end's source reaches 2.6 V in the wide mode and IN itself 2.41 V, which meets only rppd resistors, so "
+        "nothing clamps. The output slews at up to 21 V/us there, less than half of what the stages can, so the "
+        "peak is not slew-limited.",
+        "",
+        f"The transfer of each mode at tt ({stamp('modes')}, runs/modes.md):",
+        "",
+        "![Transfer of each mode's eight INL pulses and their deviation from a line, tt (make modes)](modes_transfer.png)",
+        "",
+        *markdown(found["Transfer at tt"][0]),
+        "",
+        "VBLP and VBLN carry the non-inverting stages' feedback current, which follows the mode. Your pin sources "
+        "must both source and sink these currents, given as the extremes over the four corners (negative where the "
+        "pin sinks):",
+        "",
+        *markdown(found["Pin currents"][0]),
+        "",
+        "Move VBLP and VBLN together when you change the mode. One pin alone steps the FDA's common-mode "
+        "reference by half its own step, up to 350 mV, which the common-mode servo treats as a fault and freezes "
+        "on. The slowest settling of each change over the four corners, after the later pin arrives, until both "
+        "outputs stay within 30 mV of their pins:",
+        "",
+        *markdown(mode_changes(found["Mode changes"][0])),
+        "",
+    ]
+
+
+def overload_table(table):
+    """The overload record's columns that the datasheet gives."""
+    keep = ["Corner", "Decoupling", "Largest excursion (%)", "Error at 1 us (%)", "Error at 5 us (%)",
+            "Channel 1 recovery (us)"]
+    header = table[0]
+    missing = [name for name in keep if name not in header]
+    if missing:
+        raise ValueError(f"runs/overload.md has no column {', '.join(missing)}")
+    columns = [header.index(name) for name in keep]
+    return [keep] + [[row[index] for index in columns] for row in table[1:]]
 
 
 def model_parameters(folder):
@@ -160,7 +288,8 @@ def write(args):
         raise ValueError("runs/corners.md does not hold the last sign-off run's table: run make corners")
     run = f"`signoff run {args.config}`, {corners_stamp[corners_stamp.index(' on ') + 4:]} (runs/corners.md)"
     records = {name: record(args.runs / f"{name}.md", table=name != "crossings") for name in
-               ("mismatch", "mismatch_two_leaves_drawn", "hold", "crossings", "linearity", "quad_mismatch",
+               ("mismatch", "mismatch_two_leaves_drawn", "hold", "crossings", "linearity", "quad_mismatch", "modes",
+                "model_modes", "overload", "ranges",
                 "crosstalk", "curves", "margins", "layout")}
 
     def stamp(name):
@@ -168,9 +297,10 @@ def write(args):
         return text[text.index("`"):]
 
     open_items = pending(args.pending)
-    spec = spec_rows(rows, quad=False, config=args.config)
+    spec = spec_rows(rows, "main", args.config)
     power = next((f"{cells[2]} {cells[3]}" for name, _, cells in rows if name == "power"), "no value")
-    quad = spec_rows(rows, quad=True, config=args.config)
+    quad = spec_rows(rows, "quad", args.config)
+    modes = spec_rows(rows, "mode", args.config)
     lines = [
         "<!-- Generated by make datasheet (albis/datasheet.py) from the last sign-off run and the records in runs/."
         " Edit the generator, not this file. -->",
@@ -216,8 +346,8 @@ def write(args):
         "|---|---|---|",
         "| IN | presents 5 kOhm with the front end's 1 kOhm, up to 105 uA at full scale | the front end's output through 1 kOhm, which is part of the gain |",
         "| INREF | up to 35 uA, both directions | the channel's own front-end baseline, 10 Ohm or less, 15 nV/rtHz or less |",
-        "| VBLP | sinks up to 110 uA at rest; reverses above about 1.2 times full scale | 0.85 V, 10 Ohm or less at DC, 15 nV/rtHz or less, 1 uF or more at the pin |",
-        "| VBLN | sources up to 110 uA at rest; reverses above about 1.2 times full scale | 1.55 V, 10 Ohm or less at DC, 15 nV/rtHz or less, 1 uF or more at the pin |",
+        "| VBLP | in the positive mode, sinks up to 110 uA at rest and reverses above about 1.2 times full scale | 0.85 V (the mode sets it, see Modes), 10 Ohm or less at DC, 15 nV/rtHz or less, 10 uF at the pin where front ends can be overloaded, 1 uF or more otherwise |",
+        "| VBLN | in the positive mode, sources up to 110 uA at rest and reverses above about 1.2 times full scale | 1.55 V (the mode sets it, see Modes), 10 Ohm or less at DC, 15 nV/rtHz or less, 10 uF at the pin where front ends can be overloaded, 1 uF or more otherwise |",
         "| IREF | 10 uA into the pin | a high-impedance current source |",
         "| OUTP, OUTN | | the link: up to 5 pF to VSS on each and 100 kOhm between them |",
         "| VDD, VSS | | 3.0 to 3.6 V, decoupled at the pins |",
@@ -291,6 +421,7 @@ def write(args):
         "",
         *markdown(records["hold"][1][0]),
         "",
+        *modes_section(rows, modes, records, stamp, args.runs),
         "## Behavioural model",
         "",
         "model/albis.va holds the differential gain, a pole pair, a slew limit on its first state, cubic compression "
@@ -299,6 +430,12 @@ def write(args):
         "0.5 V, and .noise) and compares peaks at 0.35 and 0.7 V. The fitted parameters of the sign-off run:",
         "",
         *markdown(model_parameters(folder)),
+        "",
+        "The model builds its outputs around VBLP and VBLN, so it follows the pins into every mode with the "
+        "parameters fitted in the positive mode. Its error against the transistors at half and full scale of each "
+        f"mode ({stamp('model_modes')}, runs/model_modes.md):",
+        "",
+        *markdown(records["model_modes"][1][0]),
         "",
         "## Four channels",
         "",
@@ -319,6 +456,17 @@ def write(args):
         f"Crosstalk against the decoupling of the baseline pins ({stamp('crosstalk')}, runs/crosstalk.md):",
         "",
         *[line for table in records["crosstalk"][1] for line in markdown(table) + [""]],
+        "A muon or a flash can drive several front ends far past full scale at once. Each overloaded channel then "
+        "draws extra current from VBLP and VBLN for as long as it lasts, and the quiet channels follow the pins "
+        "until their decoupling recovers. With channels 1 to 3 overloaded together for 3 us and channel 4 quiet "
+        f"({stamp('overload')}, runs/overload.md):",
+        "",
+        *markdown(overload_table(records["overload"][1][0])),
+        "",
+        "With 10 uF at each baseline pin the quiet channel stays within 0.1 % of 1.4 V during the overload and "
+        "after it at every corner, where 1 uF does not. The pin's 10 Ohm and 10 uF recover with a 100 us time "
+        "constant, so the small error that remains at 1 us is almost the same at 5 us.",
+        "",
         f"With mismatch, 30 samples at tt and ss_cold ({stamp('quad_mismatch')}, runs/quad_mismatch.md):",
         "",
         *markdown(records["quad_mismatch"][1][0]),

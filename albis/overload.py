@@ -8,7 +8,7 @@ from albis.records import figures, farads, netlists, stamp
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 NAMES = ("excursion_pct", "excursion_mv", "error_1us_pct", "error_1us_mv", "error_5us_pct", "error_5us_mv",
-         "vblp_move_mv", "vbln_move_mv", "outp1_over_v", "outn1_over_v", "room1_mv")
+         "vblp_move_mv", "vbln_move_mv", "outp1_over_v", "outn1_over_v", "room1_mv", "over_v")
 # Channel 1 counts as railed where an output comes closer than this to VDD or ground
 # (railed outputs of the converter sit about 10 mV from the rail).
 RAILED_MV = 50
@@ -66,7 +66,7 @@ def railed(table):
     room = min(v["room1_mv"] for runs in table.values() for _, v in runs.values())
     if not onto:
         return (f"At no corner does an output of channel 1 come within {RAILED_MV} mV of a rail (the least room is "
-                f"{room:.0f} mV), so the overloaded channels swing to twice full scale and stay linear, and the figures "
+                f"{room:.0f} mV), so the overloaded channels stay linear, and the figures "
                 "are those of the extra current that the overloaded channels draw from the pins at that swing.")
     linear = [corner for corner in table if corner not in onto]
     text = f"An output of channel 1 comes within {RAILED_MV} mV of a rail at {', '.join(onto)}"
@@ -112,13 +112,17 @@ def record(folder, out, command, corners=CORNERS, seconds=None):
     if seconds is not None:
         minutes, rest = divmod(int(seconds), 60)
         took = f" The target took {minutes} min {rest:02d} s."
+    levels = {v["over_v"] for runs in table.values() for _, v in runs.values()}
+    if len(levels) != 1:
+        raise ValueError(f"the runs overload by different levels: {sorted(levels)}")
+    over = levels.pop()
     lines = ["# Four channels under overload", "",
              f"Made by `make overload` on {stamp()}, with `{command}` for each corner C of "
              f"{', '.join(corners)}, on the netlists that signoff/albis.toml simulates ({netlists()}), "
              f"and written by `python -m albis.overload`.{took} The testbench is benches/quad_overload.sp, in positive "
              "mode (VBLP 0.85 V, VBLN 1.55 V), with the same pin, pad and supply network as benches/quad_pulse.sp "
              "(runs/crosstalk.md). The front-end sources of channels 1 to 3 rise together from their baselines by "
-             "1.4 V, twice the front end's full scale of 0.7 V, with 50 ns edges, and hold it for 3 us "
+             f"{over:g} V, {over / 0.7:.1f} times the front end's full scale of 0.7 V, with 50 ns edges, and hold it for 3 us "
              "before falling back; the release is the end of the falling edge. Channel 4 stays quiet. Each baseline "
              "pin is driven through 10 Ohm and decoupled at the pin by the capacitance given, with 10 mOhm of ESR, "
              "then reaches the pad through 1 nH and 0.2 Ohm and each channel through 2 Ohm, and the supply comes "

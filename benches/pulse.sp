@@ -55,6 +55,7 @@ meas tran vblp_low_ua min vblp_ua from=2u to=4.5u
 meas tran vbln_rest_ua avg vbln_ua from=1.5u to=1.95u
 meas tran vbln_high_ua max vbln_ua from=2u to=4.5u
 meas tran vbln_low_ua min vbln_ua from=2u to=4.5u
+print vblp_rest_ua vblp_low_ua vblp_high_ua vbln_rest_ua vbln_low_ua vbln_high_ua
 
 meas tran outp_base avg v(outp) from=1.5u to=1.95u
 meas tran outn_base avg v(outn) from=1.5u to=1.95u

@@ -6,17 +6,19 @@ ALBIS four channels, three neighbours overloaded, quiet channel's baseline
 * quad_pulse.sp, so that the pin capacitors start charged.
 .option rshunt=1e12
 
-* Channels 1 to 3 are driven over (twice full scale at the front end, whose full
-* scale is 0.7 V) from tstart, with edges of tedge and a flat top of tover. The
-* release is the end of the falling edge. cdec is the decoupling capacitor at
-* each baseline pin. Positive mode: VBLP 0.85 V, VBLN 1.55 V.
-.param over=1.4 tover=3u tedge=50n tstart=0.6u cdec=1u
+* Channels 1 to 3 are driven over from tstart, with edges of tedge and a flat
+* top of tover. over=1.8 takes a front end on the lowest supply from its 1.2 V
+* baseline to its 3.0 V rail, 2.6 times its 0.7 V full scale. The release is the
+* end of the falling edge. cdec is the decoupling capacitor at each baseline pin.
+* Positive mode: VBLP 0.85 V, VBLN 1.55 V.
+.param over=1.8 tover=3u tedge=50n tstart=0.6u cdec=1u
 .param vfe1=1.188 vfe2=1.196 vfe3=1.204 vfe4=1.212 vblp=0.85 vbln=1.55
 
 * the level and times that the control section needs, from the last value of
 * each parameter;
 * the run ends 0.1 us past the reading 5 us after release
 .csparam tonset={tstart}
+.csparam over_level={over}
 .csparam vdd_v={vdd}
 .csparam trelease={tstart + 2 * tedge + tover}
 .csparam tend={tstart + 2 * tedge + tover + 5.1u}
@@ -116,6 +118,8 @@ let outn1_over_v = outn1_over
 let room_top = vdd_v - outp1_over
 let room1_mv = (room_top + outn1_over - abs(room_top - outn1_over)) / 2 * 1e3
 print outp1_over_v outn1_over_v room1_mv
+let over_v = over_level
+print over_v
 
 * quiet channel 4: largest excursion from its rest level from the overload's
 * start to the end of the run, in % of 1.4 V and in mV

@@ -6,7 +6,7 @@ from albis import overload
 
 FIGURES = {"excursion_pct": 0.2, "excursion_mv": 2.8, "error_1us_pct": -0.17, "error_1us_mv": -2.38,
            "error_5us_pct": -0.11, "error_5us_mv": -1.54, "vblp_move_mv": -1.4, "vbln_move_mv": 1.4,
-           "outp1_over_v": 2.25, "outn1_over_v": 0.147, "room1_mv": 147, "recovery1_us": 0.04}
+           "outp1_over_v": 2.25, "outn1_over_v": 0.147, "room1_mv": 147, "over_v": 1.8, "recovery1_us": 0.04}
 
 
 def write_run(folder, corner, cdec, scale=1.0, drop=(), text=""):
