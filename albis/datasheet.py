@@ -127,6 +127,10 @@ def worst_of(rows, name):
     raise ValueError(f"the sign-off run has no row {name}")
 
 
+def signed(value):
+    return "0" if value == 0 else f"{value:+g}"
+
+
 def mode_table(rows):
     """Each mode's pins, range, noise and dynamic range, the noise from the mode's own row."""
     header = ["Mode", "VBLP (V)", "VBLN (V)", "Pulse at IN (V)", "OUTP - OUTN (V)", "Noise, worst (uV)",
@@ -137,7 +141,8 @@ def mode_table(rows):
         outputs = sorted((candidate.rest + GAIN * candidate.first, candidate.rest + GAIN * candidate.last))
         reach = GAIN * max(abs(candidate.first), abs(candidate.last))
         body.append([candidate.name, f"{candidate.vblp:g}", f"{candidate.vbln:g}",
-                     f"{candidate.first:+g} to {candidate.last:+g}", f"{min(outputs):+.1f} to {max(outputs):+.1f}",
+                     f"{signed(candidate.first)} to {signed(candidate.last)}",
+                     f"{signed(round(min(outputs), 3))} to {signed(round(max(outputs), 3))}",
                      f"{noise:.1f}", f"{20 * math.log10(reach / noise * 1e6):.1f}"])
     return [header] + body
 
@@ -152,7 +157,7 @@ def mode_changes(table):
             text = f"not settled at {corner}, {float(final):.0f} mV at 60 us"
             worst[key] = (float("inf"), text if current is None or current[0] != float("inf") else current[1] + "; " + text)
         elif current is None or float(settle) > current[0]:
-            worst[key] = (float(settle), f"{float(settle):.2f} ({corner})")
+            worst[key] = (float(settle), f"{float(settle):.3f} ({corner})")
     header = ["From", "To", "Pins", "Slowest settling over the corners (us)"]
     return [header] + [[*key, text] for key, (_, text) in worst.items()]
 
@@ -213,9 +218,12 @@ def modes_section(rows, modes, records, stamp, runs):
         *markdown(found["Pin currents"][0]),
         "",
         "Move VBLP and VBLN together when you change the mode. One pin alone steps the FDA's common-mode "
-        "reference by half its own step, up to 350 mV, which the common-mode servo treats as a fault and freezes "
-        "on. The slowest settling of each change over the four corners, after the later pin arrives, until both "
-        "outputs stay within 30 mV of their pins:",
+        "reference by half its own step, up to 350 mV. Most changes with one pin 10 us ahead of the other still "
+        "settle within a microsecond, but between the positive and the negative mode the pins can sit at 1.55 V "
+        "together in between. There the servo's trim runs to its end, and at ss_cold the common mode is then left "
+        "outside the servo's window, which freezes it with both outputs about 124 mV off their pins. The slowest "
+        "settling of each change over the four corners, after the later pin arrives, until both outputs stay "
+        "within 30 mV of their pins:",
         "",
         *markdown(mode_changes(found["Mode changes"][0])),
         "",
@@ -346,8 +354,8 @@ def write(args):
         "|---|---|---|",
         "| IN | presents 5 kOhm with the front end's 1 kOhm, up to 105 uA at full scale | the front end's output through 1 kOhm, which is part of the gain |",
         "| INREF | up to 35 uA, both directions | the channel's own front-end baseline, 10 Ohm or less, 15 nV/rtHz or less |",
-        "| VBLP | in the positive mode, sinks up to 110 uA at rest and reverses above about 1.2 times full scale | 0.85 V (the mode sets it, see Modes), 10 Ohm or less at DC, 15 nV/rtHz or less, 10 uF at the pin where front ends can be overloaded, 1 uF or more otherwise |",
-        "| VBLN | in the positive mode, sources up to 110 uA at rest and reverses above about 1.2 times full scale | 1.55 V (the mode sets it, see Modes), 10 Ohm or less at DC, 15 nV/rtHz or less, 10 uF at the pin where front ends can be overloaded, 1 uF or more otherwise |",
+        "| VBLP | in the positive mode, sinks up to 115 uA at rest and reverses above about 1.2 times full scale; twice that in the wide mode | 0.85 V (the mode sets it, see Modes), 10 Ohm or less at DC, 15 nV/rtHz or less, 10 uF at the pin where front ends can be overloaded, 1 uF or more otherwise |",
+        "| VBLN | in the positive mode, sources up to 115 uA at rest and reverses above about 1.2 times full scale; twice that in the wide mode | 1.55 V (the mode sets it, see Modes), 10 Ohm or less at DC, 15 nV/rtHz or less, 10 uF at the pin where front ends can be overloaded, 1 uF or more otherwise |",
         "| IREF | 10 uA into the pin | a high-impedance current source |",
         "| OUTP, OUTN | | the link: up to 5 pF to VSS on each and 100 kOhm between them |",
         "| VDD, VSS | | 3.0 to 3.6 V, decoupled at the pins |",
@@ -458,7 +466,9 @@ def write(args):
         *[line for table in records["crosstalk"][1] for line in markdown(table) + [""]],
         "A muon or a flash can drive several front ends far past full scale at once. Each overloaded channel then "
         "draws extra current from VBLP and VBLN for as long as it lasts, and the quiet channels follow the pins "
-        "until their decoupling recovers. With channels 1 to 3 overloaded together for 3 us and channel 4 quiet "
+        "until their decoupling recovers. In the overload testbench the front-end sources of channels 1 to 3 rise "
+        "together by 1.8 V for 3 us, from their 1.2 V baseline to 3.0 V, the most that a front end on the lowest "
+        "supply reaches, which takes OUTN of each to its rail. Channel 4 stays quiet "
         f"({stamp('overload')}, runs/overload.md):",
         "",
         *markdown(overload_table(records["overload"][1][0])),

@@ -165,7 +165,7 @@ def write(folder, out, plot):
               "| From | To | Pins | Corner | Settling (us) | Worst (mV) | Final (mV) |",
               "|---|---|---|---|---|---|---|"]
     for change in changes:
-        settle = "not settled" if change["settle_us"] is None else f"{change['settle_us']:.2f}"
+        settle = "not settled" if change["settle_us"] is None else f"{change['settle_us']:.3f}"
         lines.append(f"| {change['source']} | {change['target']} | {change['order']} | {change['corner']} | "
                      f"{settle} | {change['worst_mv']:.1f} | {change['final_mv']:.1f} |")
     stuck = [change for change in changes if change["settle_us"] is None]
@@ -173,7 +173,7 @@ def write(folder, out, plot):
     if any(value is None for value in together):
         lines += ["", "A change with the pins moved together did not settle."]
     else:
-        lines += ["", f"With the pins moved together, every change settles within {max(together):.2f} us."]
+        lines += ["", f"With the pins moved together, every change settles within {1e3 * max(together):.0f} ns."]
     if stuck:
         cases = "; ".join(f"{change['source']} to {change['target']}, {change['order']}, {change['corner']}, "
                           f"{change['final_mv']:.0f} mV at 60 us" for change in stuck)

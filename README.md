@@ -14,13 +14,15 @@ A fully differential amplifier (FDA) at unity gain splits the pulse around an in
  IREF (10 uA) --> albis_bias_ref --> albis_bias_out --> 10 uA into each amplifier
 ```
 
+The baseline pins also set the mode with no change to the circuit: positive pulses as above, negative pulses with the pins swapped, bipolar pulses of up to 0.35 V either way with both pins at 1.2 V, and a wide mode of twice the range with VBLP at 0.5 V and VBLN at 1.9 V. albis/modes.py holds the table, and each mode has its own rows.
+
 albis_quad places four channels on one bias reference, one IREF, shared VBLP and VBLN pins routed as a star, and one supply, with an INREF pin for each channel. A behavioural model in Verilog-A (model/albis.va), fitted to the transistors at each corner, carries the records that are too long for them.
 
 ![OUTP, OUTN and the front-end source for a 0.35 V pulse at tt, with every leaf extracted (make typ)](doc/typ_pulse.png)
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives the pins and their requirements, the specification table with the source and run of each figure, the curves, the linearity and pile-up records of the model, the four-channel version, and what is not met. `make datasheet` writes it, and the table below, from the last sign-off run and the records in runs/.
+The datasheet, doc/datasheet.md, gives the pins and their requirements, the specification table with the source and run of each figure, the curves, the modes, the linearity and pile-up records of the model, the four-channel version, and what is not met. `make datasheet` writes it, and the table below, from the last sign-off run and the records in runs/.
 
 <!-- results table: written by make datasheet (albis/datasheet.py) -->
 
@@ -86,7 +88,7 @@ make test        # pytest on the measurement code, then signoff run on every con
 
 `make pulse AMP=0.7 CORNER=ss_cold` runs the pulse testbench at any amplitude and corner. Since the pulse rows expect 0.35 V, read its figures rather than its exit status. `make netlist` writes each leaf cell's netlist to build/netlist with xschem. The block testbenches, the gm/ID sweep and the crossing corners live in benches/blocks.toml: `make blocks CORNER=ss_cold` runs the three block testbenches, and `make gmid` writes the gm/ID tables of the hv MOS devices that sized the input pairs to build/gmid.
 
-The records in runs/ are remade by `make corners` (every row at every corner, about 5 minutes on 8 cores), `make margins` (the four phase margins on the schematics, on signoff's extraction and on the project's), `make mismatch` (400 runs), `make hold` (120 runs), `make crossings` (64 runs, `make -j8 crossings` runs the testbenches side by side), `make linearity`, `make curves` (the datasheet's pulse, frequency and noise curves at tt), `make crosstalk` (the four channels against the baseline pins' decoupling) and `make quad-mismatch` (60 four-channel runs). Each target exits with an error on any failure except a missed row, which it records.
+The records in runs/ are remade by `make corners` (every row at every corner, about 5 minutes on 8 cores), `make margins` (the four phase margins on the schematics, on signoff's extraction and on the project's), `make mismatch` (400 runs in the positive mode and 180 in the others), `make modes` (each mode's transfer at tt, its pin currents and the settling after a mode change at every corner), `make ranges` (the headroom of every stage in each mode), `make model-modes` (the model against the transistors in each mode), `make hold` (120 runs), `make crossings` (64 runs, `make -j8 crossings` runs the testbenches side by side), `make linearity`, `make curves` (the datasheet's pulse, frequency and noise curves at tt), `make crosstalk` (the four channels against the baseline pins' decoupling), `make overload` (a quiet channel beside three overloaded ones) and `make quad-mismatch` (60 four-channel runs). Each target exits with an error on any failure except a missed row, which it records.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and CI accepts it while the specification is being built.
 
