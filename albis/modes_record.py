@@ -107,7 +107,7 @@ def plot_transfer(curves, out):
     axes[0].set_xlabel("pulse at the front end (V)")
     axes[0].set_ylabel("OUTP - OUTN peak (V)")
     axes[1].set_xlabel("pulse at the front end (V)")
-    axes[1].set_ylabel("deviation from the line (% of full scale)")
+    axes[1].set_ylabel("deviation (% of full scale)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)

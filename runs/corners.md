@@ -1,6 +1,6 @@
 # Corners
 
-Made by `make corners` on 2026-12-22, commit cf68953: `signoff run signoff/albis.toml` took 4 min 35 s and ended with `SIGNOFF PASS albis: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The table is the one that signoff wrote. Every row simulates the project's extraction of every leaf.
+Made by `make corners` on 2026-12-22, commit 5b1b202: `signoff run signoff/albis.toml` took 8 min 49 s and ended with `SIGNOFF PASS albis: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The table is the one that signoff wrote. Every row simulates the project's extraction of every leaf.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,3 +27,18 @@ Made by `make corners` on 2026-12-22, commit cf68953: `signoff run signoff/albis
 | Four channels: largest excursion of quiet channel 4's OUTP - OUTN while channels 1 to 3 take full-scale pulses together, of 1.4 V | at most 0.1 | 0.014643 | % | ff_hot | 0.012371 | 0.014643 | met |
 | Four channels: OUTP baseline against VBLP of the worst channel, nominal, front ends and INREF pins at 1.188 to 1.212 V | at least -15, at most 15 | 4.4306 | mV | ff_hot | 3.7542 | 4.4306 | met |
 | Four channels: OUTN baseline against VBLN of the worst channel, nominal, front ends and INREF pins at 1.188 to 1.212 V | at least -15, at most 15 | -5.53 | mV | ff_hot | -5.53 | -4.481 | met |
+| Differential gain at 100 kHz from the front end's source voltage, negative mode (VBLP 1.55 V, VBLN 0.85 V, pulses 0 to -0.7 V) | at least 1.94, at most 2.06 | 1.9674 |  | ff_hot vbln=0.85 vblp=1.55 | 1.9674 | 2.026 | met |
+| INL at eight amplitudes over the input range, of 1.4 V full scale, negative mode (VBLP 1.55 V, VBLN 0.85 V, pulses 0 to -0.7 V) | at most 0.5 | 0.0015137 | % | ss_hot afirst=0 alast=-0.7 vbln=0.85 vblp=1.55 | 0.00063133 | 0.0015137 | met |
+| Differential output noise from 10 kHz to 10 MHz, from .noise, negative mode (VBLP 1.55 V, VBLN 0.85 V, pulses 0 to -0.7 V) | at most 250 | 181.72 | uV | ss_hot vbln=0.85 vblp=1.55 | 139.46 | 181.72 | met |
+| OUTP baseline against VBLP, nominal, negative mode (VBLP 1.55 V, VBLN 0.85 V, pulses 0 to -0.7 V) | at least -30, at most 30 | -1.711 | mV | ff_hot vbln=0.85 vblp=1.55 | -1.711 | -1.253 | met |
+| OUTN baseline against VBLN, nominal, negative mode (VBLP 1.55 V, VBLN 0.85 V, pulses 0 to -0.7 V) | at least -30, at most 30 | 0.6877 | mV | ss_cold vbln=0.85 vblp=1.55 | 0.5645 | 0.6877 | met |
+| Differential gain at 100 kHz from the front end's source voltage, bipolar mode (VBLP and VBLN 1.2 V, pulses -0.35 to +0.35 V) | at least 1.94, at most 2.06 | 1.9674 |  | ff_hot vbln=1.2 vblp=1.2 | 1.9674 | 2.026 | met |
+| INL at eight amplitudes over the input range, of 1.4 V full scale, bipolar mode (VBLP and VBLN 1.2 V, pulses -0.35 to +0.35 V) | at most 0.5 | 0.0036836 | % | ss_hot afirst=-0.35 alast=0.35 vbln=1.2 vblp=1.2 | 0.0021699 | 0.0036836 | met |
+| Differential output noise from 10 kHz to 10 MHz, from .noise, bipolar mode (VBLP and VBLN 1.2 V, pulses -0.35 to +0.35 V) | at most 250 | 181.86 | uV | ss_hot vbln=1.2 vblp=1.2 | 139.55 | 181.86 | met |
+| OUTP baseline against VBLP, nominal, bipolar mode (VBLP and VBLN 1.2 V, pulses -0.35 to +0.35 V) | at least -30, at most 30 | -0.55 | mV | ff_hot vbln=1.2 vblp=1.2 | -0.55 | -0.283 | met |
+| OUTN baseline against VBLN, nominal, bipolar mode (VBLP and VBLN 1.2 V, pulses -0.35 to +0.35 V) | at least -30, at most 30 | -0.549 | mV | ff_hot vbln=1.2 vblp=1.2 | -0.549 | -0.283 | met |
+| Differential gain at 100 kHz from the front end's source voltage, wide mode (VBLP 0.5 V, VBLN 1.9 V, pulses 0 to +1.4 V) | at least 1.94, at most 2.06 | 1.9674 |  | ff_hot vbln=1.9 vblp=0.5 | 1.9674 | 2.026 | met |
+| INL at eight amplitudes over the input range, of 2.8 V full scale, wide mode (VBLP 0.5 V, VBLN 1.9 V, pulses 0 to +1.4 V) | at most 0.5 | 0.0078918 | % | ss_hot afirst=0 alast=1.4 vbln=1.9 vblp=0.5 | 0.0044042 | 0.0078918 | met |
+| Differential output noise from 10 kHz to 10 MHz, from .noise, wide mode (VBLP 0.5 V, VBLN 1.9 V, pulses 0 to +1.4 V) | at most 250 | 181.39 | uV | ss_hot vbln=1.9 vblp=0.5 | 139.28 | 181.39 | met |
+| OUTP baseline against VBLP, nominal, wide mode (VBLP 0.5 V, VBLN 1.9 V, pulses 0 to +1.4 V) | at least -30, at most 30 | 1.7791 | mV | ff_hot vbln=1.9 vblp=0.5 | 1.5243 | 1.7791 | met |
+| OUTN baseline against VBLN, nominal, wide mode (VBLP 0.5 V, VBLN 1.9 V, pulses 0 to +1.4 V) | at least -30, at most 30 | -2.87 | mV | ff_hot vbln=1.9 vblp=0.5 | -2.87 | -2.221 | met |
