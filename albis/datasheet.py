@@ -159,7 +159,7 @@ def mode_changes(table):
         elif current is None or float(settle) > current[0]:
             worst[key] = (float(settle), f"{float(settle):.3f} ({corner})")
     header = ["From", "To", "Pins", "Slowest settling over the corners (us)"]
-    return [header] + [[*key, text] for key, (_, text) in worst.items()]
+    return [header] + [[*key, "0, never outside 30 mV" if value == 0 else text] for key, (value, text) in worst.items()]
 
 
 def modes_section(rows, modes, records, stamp, runs):
@@ -414,7 +414,8 @@ def write(args):
           for line in [f"### {corner}", ""] + [part for table in found for part in markdown(table) + [""]]],
         "## Baselines",
         "",
-        f"Each baseline was also run with 200 mismatch samples at tt and ss_cold: {stamp('mismatch')} "
+        "Each baseline was also run with 200 mismatch samples at tt and ss_cold in the positive mode, and with 30 "
+        f"in each other mode: {stamp('mismatch')} "
         "(runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records "
         f"({stamp('hold')}).",
         "",

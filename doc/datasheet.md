@@ -31,8 +31,8 @@ The design follows "Single-Ended to Differential Output Converter for a 4-Channe
 |---|---|---|
 | IN | presents 5 kOhm with the front end's 1 kOhm, up to 105 uA at full scale | the front end's output through 1 kOhm, which is part of the gain |
 | INREF | up to 35 uA, both directions | the channel's own front-end baseline, 10 Ohm or less, 15 nV/rtHz or less |
-| VBLP | sinks up to 110 uA at rest; reverses above about 1.2 times full scale | 0.85 V, 10 Ohm or less at DC, 15 nV/rtHz or less, 1 uF or more at the pin |
-| VBLN | sources up to 110 uA at rest; reverses above about 1.2 times full scale | 1.55 V, 10 Ohm or less at DC, 15 nV/rtHz or less, 1 uF or more at the pin |
+| VBLP | in the positive mode, sinks up to 115 uA at rest and reverses above about 1.2 times full scale; twice that in the wide mode | 0.85 V (the mode sets it, see Modes), 10 Ohm or less at DC, 15 nV/rtHz or less, 10 uF at the pin where front ends can be overloaded, 1 uF or more otherwise |
+| VBLN | in the positive mode, sources up to 115 uA at rest and reverses above about 1.2 times full scale; twice that in the wide mode | 1.55 V (the mode sets it, see Modes), 10 Ohm or less at DC, 15 nV/rtHz or less, 10 uF at the pin where front ends can be overloaded, 1 uF or more otherwise |
 | IREF | 10 uA into the pin | a high-impedance current source |
 | OUTP, OUTN | | the link: up to 5 pF to VSS on each and 100 kOhm between them |
 | VDD, VSS | | 3.0 to 3.6 V, decoupled at the pins |
@@ -41,7 +41,7 @@ INREF, VBLP and VBLN are reference inputs that carry signal current, like the re
 
 ## Specification
 
-Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from `signoff run signoff/albis.toml`, 2026-12-22, commit cf68953 (runs/corners.md), which ended PASS. Every row simulates the project's extraction of every leaf, each extraction being Magic's wiring capacitance with the kit's pre-layout gate capacitance. The channel that joins the leaves is not drawn yet, so each net between two leaves carries an estimated 100 fF of wiring. The model row compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean plus 3 sigma of 30 fixed-seed mismatch samples.
+Every row holds at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with worst-case passives at ss and best-case at ff. The figures come from `signoff run signoff/albis.toml`, 2026-12-22, commit 5b1b202 (runs/corners.md), which ended PASS. Every row simulates the project's extraction of every leaf, each extraction being Magic's wiring capacitance with the kit's pre-layout gate capacitance. The channel that joins the leaves is not drawn yet, so each net between two leaves carries an estimated 100 fF of wiring. The model row compares the Verilog-A model, fitted at each corner, with those transistors. The baseline rows are mean plus 3 sigma of 30 fixed-seed mismatch samples.
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -183,16 +183,28 @@ These records use the behavioural model, fitted to the transistors at each corne
 
 ## Baselines
 
-Each baseline was also run with 200 mismatch samples at tt and ss_cold: `make mismatch` on 2026-12-22, commit cf68953 (runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records (`make hold` on 2026-12-22, commit cf68953).
+Each baseline was also run with 200 mismatch samples at tt and ss_cold in the positive mode, and with 30 in each other mode: `make mismatch` on 2026-12-22, commit a914179 (runs/mismatch.md). After the outputs are held at VDD, the baselines recover as runs/hold.md records (`make hold` on 2026-12-22, commit cf68953).
 
 ![Baseline errors over 200 mismatch samples (make mismatch)](mismatch.png)
 
-| Corner | Output | Samples | Mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
-|---|---|---|---|---|---|
-| ss_cold | OUTP | 200 | 0.14 | 3.51 | 10.67 |
-| ss_cold | OUTN | 200 | -1.30 | 3.69 | -12.38 |
-| tt | OUTP | 200 | 0.07 | 3.92 | 11.82 |
-| tt | OUTN | 200 | -1.50 | 4.13 | -13.90 |
+| Mode | Corner | Output | Samples | Mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| positive | ss_cold | OUTP | 200 | 0.14 | 3.51 | 10.67 |
+| positive | ss_cold | OUTN | 200 | -1.30 | 3.69 | -12.38 |
+| positive | tt | OUTP | 200 | 0.07 | 3.92 | 11.82 |
+| positive | tt | OUTN | 200 | -1.50 | 4.13 | -13.90 |
+| negative | ss_cold | OUTP | 30 | -1.17 | 3.45 | -11.53 |
+| negative | ss_cold | OUTN | 30 | 2.99 | 3.86 | 14.57 |
+| negative | tt | OUTP | 30 | -1.46 | 3.97 | -13.36 |
+| negative | tt | OUTN | 30 | 3.22 | 4.34 | 16.24 |
+| bipolar | ss_cold | OUTP | 30 | -0.54 | 3.52 | -11.11 |
+| bipolar | ss_cold | OUTN | 30 | 1.79 | 3.90 | 13.48 |
+| bipolar | tt | OUTP | 30 | -0.74 | 4.06 | -12.92 |
+| bipolar | tt | OUTN | 30 | 1.94 | 4.38 | 15.08 |
+| wide | ss_cold | OUTP | 30 | 0.74 | 4.08 | 12.98 |
+| wide | ss_cold | OUTN | 30 | -0.60 | 4.44 | -13.92 |
+| wide | tt | OUTP | 30 | 0.71 | 4.60 | 14.52 |
+| wide | tt | OUTN | 30 | -0.62 | 4.89 | -15.29 |
 
 Before the networks and the bias were drawn, with albis_fda and albis_ni extracted and the other leaves as schematics, the same run gave (`make mismatch` on 2026-12-22, commit 5a1acc0, runs/mismatch_two_leaves_drawn.md):
 
@@ -210,6 +222,106 @@ Before the networks and the bias were drawn, with albis_fda and albis_ni extract
 | ss_cold | 0.5us | 30 | 11.52 | 4.72 | -9.71 |
 | ss_cold | 5us | 30 | 11.32 | 4.65 | -9.71 |
 
+## Modes
+
+The baseline pins choose the polarity and the range of the input, with no change to the circuit. The FDA's output common mode is the mean of VBLP and VBLN, 1.2 V in every mode, and each non-inverting stage is referred to the opposite pin, so OUTP rests at VBLP, OUTN rests at VBLN and OUTP - OUTN is twice the pulse plus VBLP - VBLN. The positive mode is the one that the specification describes. The dynamic range is the largest output excursion from rest over the worst noise of the mode's own row.
+
+| Mode | VBLP (V) | VBLN (V) | Pulse at IN (V) | OUTP - OUTN (V) | Noise, worst (uV) | Dynamic range (dB) |
+|---|---|---|---|---|---|---|
+| positive | 0.85 | 1.55 | 0 to +0.7 | -0.7 to +0.7 | 181.7 | 77.7 |
+| negative | 1.55 | 0.85 | 0 to -0.7 | -0.7 to +0.7 | 181.7 | 77.7 |
+| bipolar | 1.2 | 1.2 | -0.35 to +0.35 | -0.7 to +0.7 | 181.9 | 71.7 |
+| wide | 0.5 | 1.9 | 0 to +1.4 | -1.4 to +1.4 | 181.4 | 83.8 |
+
+Each mode has its own rows in signoff/albis.toml, with the specification's limits for gain, INL, noise and both baselines, in the mode's pin setting and input range. The INL is taken against the mode's own full scale, twice its input range. The baseline rows are nominal, and runs/mismatch.md holds 30 mismatch samples of each mode at tt and ss_cold (see Baselines). From the same sign-off run:
+
+| Row | Name | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| Differential gain at 100 kHz from the front end's source voltage, negative mode (VBLP 1.55 V, VBLN 0.85 V, pulses 0 to -0.7 V) | gain_negative | at least 1.94, at most 2.06 | 1.9674 | ff_hot vbln=0.85 vblp=1.55 | transistors, every leaf extracted | met |
+| INL at eight amplitudes over the input range, of 1.4 V full scale, negative mode (VBLP 1.55 V, VBLN 0.85 V, pulses 0 to -0.7 V) | inl_negative | at most 0.5 % | 0.0015137 % | ss_hot afirst=0 alast=-0.7 vbln=0.85 vblp=1.55 | transistors, every leaf extracted | met |
+| Differential output noise from 10 kHz to 10 MHz, from .noise, negative mode (VBLP 1.55 V, VBLN 0.85 V, pulses 0 to -0.7 V) | noise_negative | at most 250 uV | 181.72 uV | ss_hot vbln=0.85 vblp=1.55 | transistors, every leaf extracted | met |
+| OUTP baseline against VBLP, nominal, negative mode (VBLP 1.55 V, VBLN 0.85 V, pulses 0 to -0.7 V) | baseline_p_negative | at least -30, at most 30 mV | -1.711 mV | ff_hot vbln=0.85 vblp=1.55 | transistors, every leaf extracted | met |
+| OUTN baseline against VBLN, nominal, negative mode (VBLP 1.55 V, VBLN 0.85 V, pulses 0 to -0.7 V) | baseline_n_negative | at least -30, at most 30 mV | 0.6877 mV | ss_cold vbln=0.85 vblp=1.55 | transistors, every leaf extracted | met |
+| Differential gain at 100 kHz from the front end's source voltage, bipolar mode (VBLP and VBLN 1.2 V, pulses -0.35 to +0.35 V) | gain_bipolar | at least 1.94, at most 2.06 | 1.9674 | ff_hot vbln=1.2 vblp=1.2 | transistors, every leaf extracted | met |
+| INL at eight amplitudes over the input range, of 1.4 V full scale, bipolar mode (VBLP and VBLN 1.2 V, pulses -0.35 to +0.35 V) | inl_bipolar | at most 0.5 % | 0.0036836 % | ss_hot afirst=-0.35 alast=0.35 vbln=1.2 vblp=1.2 | transistors, every leaf extracted | met |
+| Differential output noise from 10 kHz to 10 MHz, from .noise, bipolar mode (VBLP and VBLN 1.2 V, pulses -0.35 to +0.35 V) | noise_bipolar | at most 250 uV | 181.86 uV | ss_hot vbln=1.2 vblp=1.2 | transistors, every leaf extracted | met |
+| OUTP baseline against VBLP, nominal, bipolar mode (VBLP and VBLN 1.2 V, pulses -0.35 to +0.35 V) | baseline_p_bipolar | at least -30, at most 30 mV | -0.55 mV | ff_hot vbln=1.2 vblp=1.2 | transistors, every leaf extracted | met |
+| OUTN baseline against VBLN, nominal, bipolar mode (VBLP and VBLN 1.2 V, pulses -0.35 to +0.35 V) | baseline_n_bipolar | at least -30, at most 30 mV | -0.549 mV | ff_hot vbln=1.2 vblp=1.2 | transistors, every leaf extracted | met |
+| Differential gain at 100 kHz from the front end's source voltage, wide mode (VBLP 0.5 V, VBLN 1.9 V, pulses 0 to +1.4 V) | gain_wide | at least 1.94, at most 2.06 | 1.9674 | ff_hot vbln=1.9 vblp=0.5 | transistors, every leaf extracted | met |
+| INL at eight amplitudes over the input range, of 2.8 V full scale, wide mode (VBLP 0.5 V, VBLN 1.9 V, pulses 0 to +1.4 V) | inl_wide | at most 0.5 % | 0.0078918 % | ss_hot afirst=0 alast=1.4 vbln=1.9 vblp=0.5 | transistors, every leaf extracted | met |
+| Differential output noise from 10 kHz to 10 MHz, from .noise, wide mode (VBLP 0.5 V, VBLN 1.9 V, pulses 0 to +1.4 V) | noise_wide | at most 250 uV | 181.39 uV | ss_hot vbln=1.9 vblp=0.5 | transistors, every leaf extracted | met |
+| OUTP baseline against VBLP, nominal, wide mode (VBLP 0.5 V, VBLN 1.9 V, pulses 0 to +1.4 V) | baseline_p_wide | at least -30, at most 30 mV | 1.7791 mV | ff_hot vbln=1.9 vblp=0.5 | transistors, every leaf extracted | met |
+| OUTN baseline against VBLN, nominal, wide mode (VBLP 0.5 V, VBLN 1.9 V, pulses 0 to +1.4 V) | baseline_n_wide | at least -30, at most 30 mV | -2.87 mV | ff_hot vbln=1.9 vblp=0.5 | transistors, every leaf extracted | met |
+
+Every row of the wide mode is met at every corner, so the wide mode holds: you can use 2.8 V peak to peak of differential output, twice the specification's range.
+
+The signal's headroom was checked in each mode over its full-scale pulses at the four corners, as the least Vds - Vdsat of every device that must stay saturated, on the schematics, with the node levels confirmed on the extraction (`make ranges` on 2026-12-22, commit 92ebaef, runs/ranges.md). These items fail or have less than 100 mV:
+
+| Mode | Item | Status | Corner | Margin (mV) | Device | Item at rest (mV) | Taken by the pulse (mV) | Device's Vds at rest (mV) | Device's Vdsat at rest (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| positive | FDA fold sinks and NMOS cascodes | fails | ff_hot | -53 | FDA MF5 | -45 | 8 | 353 | 398 |
+| positive | FDA loads and PMOS cascodes | tight | ff_hot | 74 | FDA ML2 | 74 | 0 | 307 | 233 |
+| positive | NI fold sinks and NMOS cascodes | tight | ss_cold | 60 | NI on OUTP M4 | 79 | 18 | 362 | 282 |
+| positive | NI mirrors and PMOS cascodes | tight | ff_hot | 69 | NI on OUTP M9 | 100 | 30 | 270 | 167 |
+| negative | FDA fold sinks and NMOS cascodes | fails | ff_hot | -54 | FDA MF6 | -45 | 9 | 353 | 398 |
+| negative | FDA loads and PMOS cascodes | tight | ff_hot | 74 | FDA ML1 | 74 | 0 | 307 | 233 |
+| negative | NI fold sinks and NMOS cascodes | tight | ss_cold | 60 | NI on OUTN M4 | 79 | 18 | 362 | 282 |
+| negative | NI mirrors and PMOS cascodes | tight | ff_hot | 69 | NI on OUTN M9 | 100 | 31 | 270 | 167 |
+| bipolar | FDA fold sinks and NMOS cascodes | fails | ff_hot | -50 | FDA MF6 | -45 | 5 | 353 | 398 |
+| bipolar | FDA loads and PMOS cascodes | tight | ff_hot | 74 | FDA ML2 | 74 | 0 | 307 | 233 |
+| bipolar | NI fold sinks and NMOS cascodes | tight | ss_cold | 69 | NI on OUTP M4 | 79 | 10 | 361 | 282 |
+| bipolar | NI mirrors and PMOS cascodes | tight | ff_hot | 87 | NI on OUTP M9 | 103 | 16 | 270 | 167 |
+| wide | FDA fold sinks and NMOS cascodes | fails | ff_hot | -61 | FDA MF5 | -45 | 16 | 353 | 398 |
+| wide | FDA loads and PMOS cascodes | tight | ff_hot | 73 | FDA ML2 | 74 | 1 | 307 | 233 |
+| wide | NI input pairs and tails | tight | ss_cold | 63 | NI on OUTP MT | 768 | 705 | 946 | 178 |
+| wide | NI fold sinks and NMOS cascodes | tight | ss_cold | 44 | NI on OUTP M4 | 78 | 35 | 362 | 282 |
+| wide | NI mirrors and PMOS cascodes | tight | ff_hot | 28 | NI on OUTP M9 | 83 | 55 | 270 | 167 |
+
+The one item below zero, the FDA's trim sinks MF5 and MF6 at ff_hot, is 45 mV into triode already at rest in every mode, and the pulse takes at most 16 mV more, so it belongs to the bias point and not to the modes. The trim sinks sit inside the servo's loop, which sets their current whatever their output resistance, and every row is met there. Only the wide mode's own signal makes an item tight, the non-inverting stage's tail on OUTP at ss_cold, whose input reaches 1.91 V on a 3.0 V supply. The front end's source reaches 2.6 V in the wide mode and IN itself 2.41 V, which meets only rppd resistors, so nothing clamps. The output slews at up to 21 V/us there, less than half of what the stages can, so the peak is not slew-limited.
+
+The transfer of each mode at tt (`make modes` on 2026-12-22, commit 5b1b202, runs/modes.md):
+
+![Transfer of each mode's eight INL pulses and their deviation from a line, tt (make modes)](modes_transfer.png)
+
+| Mode | VBLP (V) | VBLN (V) | Pulses at IN (V) | Full scale (V) | Slope | INL (%) |
+|---|---|---|---|---|---|---|
+| positive | 0.85 | 1.55 | 0 to 0.7 | 1.4 | 1.99778 | 0.00280 |
+| negative | 1.55 | 0.85 | 0 to -0.7 | 1.4 | 1.99826 | 0.00089 |
+| bipolar | 1.2 | 1.2 | -0.35 to 0.35 | 1.4 | 1.99809 | 0.00220 |
+| wide | 0.5 | 1.9 | 0 to 1.4 | 2.8 | 1.99742 | 0.00500 |
+
+VBLP and VBLN carry the non-inverting stages' feedback current, which follows the mode. Your pin sources must both source and sink these currents, given as the extremes over the four corners (negative where the pin sinks):
+
+| Mode | VBLP at rest (uA) | VBLP over the pulse (uA) | VBLN at rest (uA) | VBLN over the pulse (uA) |
+|---|---|---|---|---|
+| positive | -114.8 to -94.4 | -114.8 to -14.8 | 94.5 to 115.0 | 14.5 to 115.0 |
+| negative | 94.5 to 115.0 | 14.5 to 115.0 | -114.8 to -94.4 | -114.8 to -14.8 |
+| bipolar | 0.0 to 0.1 | -47.2 to 47.3 | 0.0 to 0.1 | -47.2 to 47.2 |
+| wide | -229.7 to -188.8 | -229.7 to -30.1 | 188.9 to 229.9 | 28.6 to 229.9 |
+
+Move VBLP and VBLN together when you change the mode. One pin alone steps the FDA's common-mode reference by half its own step, up to 350 mV. Most changes with one pin 10 us ahead of the other still settle within a microsecond, but between the positive and the negative mode the pins can sit at 1.55 V together in between. There the servo's trim runs to its end, and at ss_cold the common mode is then left outside the servo's window, which freezes it with both outputs about 124 mV off their pins. The slowest settling of each change over the four corners, after the later pin arrives, until both outputs stay within 30 mV of their pins:
+
+| From | To | Pins | Slowest settling over the corners (us) |
+|---|---|---|---|
+| bipolar | positive | VBLP first | 0.035 (ss_hot) |
+| bipolar | positive | together | 0, never outside 30 mV |
+| bipolar | positive | VBLN first | 0.620 (ss_hot) |
+| negative | positive | VBLP first | 0.077 (ff_hot) |
+| negative | positive | together | 0.004 (ss_hot) |
+| negative | positive | VBLN first | not settled at ss_cold, 123 mV at 60 us |
+| positive | bipolar | VBLP first | 0.594 (ss_hot) |
+| positive | bipolar | together | 0, never outside 30 mV |
+| positive | bipolar | VBLN first | 0.035 (ss_hot) |
+| positive | negative | VBLP first | not settled at ss_cold, 124 mV at 60 us |
+| positive | negative | together | 0.004 (ss_hot) |
+| positive | negative | VBLN first | 0.077 (ff_hot) |
+| positive | wide | VBLP first | 0.036 (ss_hot) |
+| positive | wide | together | 0, never outside 30 mV |
+| positive | wide | VBLN first | 0.662 (ss_hot) |
+| wide | positive | VBLP first | 0.620 (ss_hot) |
+| wide | positive | together | 0, never outside 30 mV |
+| wide | positive | VBLN first | 0.035 (ss_hot) |
+
 ## Behavioural model
 
 model/albis.va holds the differential gain, a pole pair, a slew limit on its first state, cubic compression and a white output noise density, with OUTP and OUTN built around VBLP and VBLN. The model bench fits these at each corner from the transistors (frequency response, a full-scale step, pulses of 0.1 and 0.5 V, and .noise) and compares peaks at 0.35 and 0.7 V. The fitted parameters of the sign-off run:
@@ -220,6 +332,31 @@ model/albis.va holds the differential gain, a pole pair, a slew limit on its fir
 | ss_cold | 2.0210 | 19.79 | 0.742 | 54.2 | -7.06e-05 | 44.7 | 139.5 / 143.8 | 0.157 |
 | ss_hot | 2.0253 | 17.24 | 0.726 | 51.7 | -1.27e-04 | 58.5 | 181.7 / 185.6 | 0.159 |
 | ff_hot | 1.9670 | 22.47 | 0.866 | 59.8 | -8.77e-05 | 53.8 | 170.3 / 175.3 | 0.183 |
+
+The model builds its outputs around VBLP and VBLN, so it follows the pins into every mode with the parameters fitted in the positive mode. Its error against the transistors at half and full scale of each mode (`make model-modes` on 2026-12-22, commit 04920b0, runs/model_modes.md):
+
+| Mode | VBLP (V) | VBLN (V) | Corner | Front-end pulse (V) | Transistors' peak (V) | Model's peak (V) | Error (%) |
+|---|---|---|---|---|---|---|---|
+| positive | 0.85 | 1.55 | tt | +0.350 | +0.69928 | +0.69807 | -0.172 |
+| positive | 0.85 | 1.55 | tt | +0.700 | +1.39842 | +1.39598 | -0.175 |
+| positive | 0.85 | 1.55 | ss_cold | +0.350 | +0.70779 | +0.70669 | -0.155 |
+| positive | 0.85 | 1.55 | ss_cold | +0.700 | +1.41545 | +1.41323 | -0.157 |
+| negative | 1.55 | 0.85 | tt | -0.350 | -0.69937 | -0.69807 | -0.185 |
+| negative | 1.55 | 0.85 | tt | -0.700 | -1.39875 | -1.39598 | -0.198 |
+| negative | 1.55 | 0.85 | ss_cold | -0.350 | -0.70787 | -0.70669 | -0.167 |
+| negative | 1.55 | 0.85 | ss_cold | -0.700 | -1.41576 | -1.41323 | -0.179 |
+| bipolar | 1.20 | 1.20 | tt | +0.175 | +0.34966 | +0.34905 | -0.174 |
+| bipolar | 1.20 | 1.20 | tt | +0.350 | +0.69927 | +0.69807 | -0.171 |
+| bipolar | 1.20 | 1.20 | tt | -0.175 | -0.34968 | -0.34905 | -0.181 |
+| bipolar | 1.20 | 1.20 | tt | -0.350 | -0.69937 | -0.69807 | -0.185 |
+| bipolar | 1.20 | 1.20 | ss_cold | +0.175 | +0.35391 | +0.35335 | -0.157 |
+| bipolar | 1.20 | 1.20 | ss_cold | +0.350 | +0.70778 | +0.70669 | -0.154 |
+| bipolar | 1.20 | 1.20 | ss_cold | -0.175 | -0.35393 | -0.35335 | -0.163 |
+| bipolar | 1.20 | 1.20 | ss_cold | -0.350 | -0.70787 | -0.70669 | -0.166 |
+| wide | 0.50 | 1.90 | tt | +0.700 | +1.39839 | +1.39598 | -0.172 |
+| wide | 0.50 | 1.90 | tt | +1.400 | +2.79634 | +2.79065 | -0.203 |
+| wide | 0.50 | 1.90 | ss_cold | +0.700 | +1.41542 | +1.41323 | -0.154 |
+| wide | 0.50 | 1.90 | ss_cold | +1.400 | +2.83037 | +2.82529 | -0.179 |
 
 ## Four channels
 
@@ -250,6 +387,21 @@ Crosstalk against the decoupling of the baseline pins (`make crosstalk` on 2026-
 | none | 0.1258 | 0.3774 | 1.3981 |
 | 100 nF | 0.0296 | 0.0868 | 1.3996 |
 | 1 uF | 0.0046 | 0.0135 | 1.3998 |
+
+A muon or a flash can drive several front ends far past full scale at once. Each overloaded channel then draws extra current from VBLP and VBLN for as long as it lasts, and the quiet channels follow the pins until their decoupling recovers. In the overload testbench the front-end sources of channels 1 to 3 rise together by 1.8 V for 3 us, from their 1.2 V baseline to 3.0 V, the most that a front end on the lowest supply reaches, which takes OUTN of each to its rail. Channel 4 stays quiet (`make overload` on 2026-12-22, commit 40b0791, runs/overload.md):
+
+| Corner | Decoupling | Largest excursion (%) | Error at 1 us (%) | Error at 5 us (%) | Channel 1 recovery (us) |
+|---|---|---|---|---|---|
+| tt | 1 uF | 0.2499 | -0.2145 | -0.1432 | 0.130 |
+| tt | 10 uF | 0.0452 | -0.0268 | -0.0257 | 0.130 |
+| ss_cold | 1 uF | 0.2311 | -0.1987 | -0.1326 | 0.135 |
+| ss_cold | 10 uF | 0.0418 | -0.0248 | -0.0238 | 0.135 |
+| ss_hot | 1 uF | 0.2268 | -0.1952 | -0.1303 | 0.138 |
+| ss_hot | 10 uF | 0.0410 | -0.0244 | -0.0234 | 0.138 |
+| ff_hot | 1 uF | 0.2720 | -0.2333 | -0.1556 | 0.125 |
+| ff_hot | 10 uF | 0.0492 | -0.0292 | -0.0280 | 0.124 |
+
+With 10 uF at each baseline pin the quiet channel stays within 0.1 % of 1.4 V during the overload and after it at every corner, where 1 uF does not. The pin's 10 Ohm and 10 uF recover with a 100 us time constant, so the small error that remains at 1 us is almost the same at 5 us.
 
 With mismatch, 30 samples at tt and ss_cold (`make quad-mismatch` on 2026-12-22, commit cf68953, runs/quad_mismatch.md):
 

@@ -1,6 +1,6 @@
 # Baseline mismatch
 
-Made by `make mismatch` on 2026-12-22, commit 917564c with uncommitted changes, from the baseline testbench on the netlists that signoff/albis.toml simulates (the project's extraction of every leaf), with fixed-seed mismatch samples: 200 at each corner in the positive mode and 30 in each other mode, whose pins `python3 -m albis.modes MODE --pins` gives. Errors are each output's rest level against its pin's set value. The limit is 30 mV as mean plus or minus 3 sigma.
+Made by `make mismatch` on 2026-12-22, commit a914179, from the baseline testbench on the netlists that signoff/albis.toml simulates (the project's extraction of every leaf), with fixed-seed mismatch samples: 200 at each corner in the positive mode and 30 in each other mode, whose pins `python3 -m albis.modes MODE --pins` gives. Errors are each output's rest level against its pin's set value. The limit is 30 mV as mean plus or minus 3 sigma.
 
 | Mode | Corner | Output | Samples | Mean (mV) | Sigma (mV) | Mean and 3 sigma (mV) |
 |---|---|---|---|---|---|---|
