@@ -9,11 +9,10 @@ import tomllib
 from pathlib import Path
 
 from albis.modes import GAIN, MODES
-from albis.records import drawn, netlists
+from albis.records import CORNERS, drawn, netlists
 
 README_START = "<!-- results table: written by make datasheet (albis/datasheet.py) -->"
 README_END = "<!-- end of results table -->"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 
 def tables(text):

@@ -43,7 +43,7 @@ def stimulus():
 
 def mode_amplitudes(mode):
     """Half and full scale of each side of a mode's pulse range that is not zero."""
-    return [end * scale for end in (mode.last, mode.first) if end for scale in (0.5, 1.0)]
+    return [end * scale for end in mode.ends() for scale in (0.5, 1.0)]
 
 
 def train(amplitudes, first=MODE_FIRST):

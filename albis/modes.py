@@ -30,6 +30,10 @@ class Mode:
         """OUTP - OUTN with the front end at its baseline."""
         return self.vblp - self.vbln
 
+    def ends(self):
+        """Full-scale pulses, one for each end of the range away from the baseline."""
+        return [amplitude for amplitude in (self.last, self.first) if amplitude != 0]
+
     def amplitudes(self, count=8):
         return np.linspace(self.first, self.last, count)
 
@@ -64,8 +68,7 @@ def main():
     args = parser.parse_args()
     chosen = mode(args.name)
     if args.ends:
-        amplitudes = [amplitude for amplitude in (chosen.first, chosen.last) if amplitude != 0]
-        print(" ".join(f"{index}:{amplitude:g}" for index, amplitude in enumerate(amplitudes)))
+        print(" ".join(f"{index}:{amplitude:g}" for index, amplitude in enumerate(chosen.ends())))
         return
     if args.change:
         target = mode(args.change)

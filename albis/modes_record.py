@@ -9,17 +9,11 @@ import numpy as np
 from albis.inl import inl
 from albis.modes import MODES, mode
 from albis.plot import pyplot
-from albis.records import figures, netlists, stamp
+from albis.records import CORNERS, figures, netlists, stamp
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 TRAIN_POINT = re.compile(r"^inl: input (\S+) V, output (\S+) V$")
 TRAIN_RANGE = re.compile(r"^inl: programmed (\S+) to (\S+) V")
 PIN_FIGURES = ("vblp_rest_ua", "vblp_low_ua", "vblp_high_ua", "vbln_rest_ua", "vbln_low_ua", "vbln_high_ua")
-
-
-def ends(candidate):
-    """Pulses that reach the mode's full scale: its last amplitude, and its first too where that is not zero."""
-    return [amplitude for amplitude in (candidate.first, candidate.last) if amplitude != 0]
 
 
 def only_run(folder, bench):
@@ -57,7 +51,7 @@ def pin_currents(folder):
     table = {}
     for candidate in MODES:
         rows = []
-        for index, _ in enumerate(ends(candidate)):
+        for index, _ in enumerate(candidate.ends()):
             for corner in CORNERS:
                 found = figures(only_run(Path(folder, f"{candidate.name}_{index}", corner), "pulse"))
                 missing = [name for name in PIN_FIGURES if name not in found]

@@ -4,9 +4,8 @@ import argparse
 import re
 from pathlib import Path
 
-from albis.records import figures, farads, netlists, stamp
+from albis.records import CORNERS, figures, farads, netlists, stamp
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 NAMES = ("excursion_pct", "excursion_mv", "error_1us_pct", "error_1us_mv", "error_5us_pct", "error_5us_mv",
          "vblp_move_mv", "vbln_move_mv", "outp1_over_v", "outn1_over_v", "room1_mv", "over_v")
 # Channel 1 counts as railed where an output comes closer than this to VDD or ground

@@ -6,15 +6,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from albis.modes import MODES
-from albis.records import netlists, stamp
+from albis.records import CORNERS, netlists, stamp
+from albis.records import figures as printed
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 NETLISTS = ("schematic", "extracted")
 TIGHT = 0.1
 LINEAR = 0.98
 RNET = Path("build/extracted/albis_fda_rnet.kit.spice")
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 TITLE = re.compile(r"^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C")
 FOLDER = re.compile(r"^(" + "|".join(CORNERS) + r")_")
 PARAM = re.compile(r"^\.param (\w+)=(\S+)\s*$")
@@ -78,16 +77,8 @@ class Run:
 
 
 def figures(log):
-    """Figures printed as 'name = number', a meas's 'at=' or 'from= to=' allowed; the last of each name."""
-    path = Path(log)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+    """Figures printed or measured in a run's log, the last of each name."""
+    return {name: values[-1] for name, values in printed(log, measured=True).items()}
 
 
 def header(deck):
@@ -104,11 +95,6 @@ def header(deck):
         if match:
             params[match[1]] = float(match[2])
     return title[1], float(title[2]), params
-
-
-def pulses(mode):
-    """Full-scale pulses of a mode, one for each end of its range away from the baseline."""
-    return [amplitude for amplitude in (mode.last, mode.first) if amplitude != 0]
 
 
 def load(folder):
@@ -139,7 +125,7 @@ def load(folder):
 
 def expected():
     return [(mode.name, netlist, corner, amplitude)
-            for mode in MODES for netlist in NETLISTS for corner in CORNERS for amplitude in pulses(mode)]
+            for mode in MODES for netlist in NETLISTS for corner in CORNERS for amplitude in mode.ends()]
 
 
 def least(run, item, window):
@@ -164,12 +150,12 @@ def margins(runs, mode):
     rows = []
     for item in ITEMS:
         cases = [(least(runs[(mode.name, "schematic", corner, amplitude)], item, "full"), corner, amplitude)
-                 for corner in CORNERS for amplitude in pulses(mode)]
+                 for corner in CORNERS for amplitude in mode.ends()]
         (margin, stage, name), corner, amplitude = min(cases)
         worst = runs[(mode.name, "schematic", corner, amplitude)]
         rest = least(worst, item, "rest")[0]
         doubles = [(least(runs[(mode.name, "schematic", other, pulse)], item, "double"), other)
-                   for other in CORNERS for pulse in pulses(mode)]
+                   for other in CORNERS for pulse in mode.ends()]
         (double, double_stage, double_name), double_corner = min(doubles)
         rows.append(dict(item=item, corner=corner, amplitude=amplitude, margin=margin,
                          device=device_name(stage, name), rest=rest, double=double,
@@ -189,7 +175,7 @@ def node_levels(runs, mode, row):
         extracted = runs[(mode.name, "extracted", row["corner"], row["amplitude"])].value(name)
         gaps = [runs[(mode.name, "extracted", corner, amplitude)].value(name)
                 - runs[(mode.name, "schematic", corner, amplitude)].value(name)
-                for corner in CORNERS for amplitude in pulses(mode)]
+                for corner in CORNERS for amplitude in mode.ends()]
         lines.append((node.upper().replace("FDA_", "FDA ").replace("NIP_", "NI on OUTP ")
                       .replace("NIN_", "NI on OUTN "), extreme, schematic, extracted, max(gaps, key=abs)))
     return lines
@@ -216,7 +202,7 @@ def slew(runs, mode):
     """Slopes of the full-scale pulse against the step's, at the corner with the least headroom."""
     cases = []
     for corner in CORNERS:
-        for amplitude in pulses(mode):
+        for amplitude in mode.ends():
             run = runs[(mode.name, "extracted", corner, amplitude)]
             cases.append((headroom(run, "full", ("vdiff",))[0], corner, amplitude, run))
     _, corner, amplitude, run = min(cases, key=lambda case: case[0])
@@ -241,7 +227,7 @@ def front_end(runs, mode):
     """IN's extremes on the extraction, at the corner where IN comes nearest a rail."""
     cases = []
     for corner in CORNERS:
-        for amplitude in pulses(mode):
+        for amplitude in mode.ends():
             run = runs[(mode.name, "extracted", corner, amplitude)]
             top = run.vdd - run.value("full_in_max")
             bottom = run.value("full_in_min")
@@ -276,7 +262,7 @@ def millivolts(value):
 
 
 def pulse_words(mode):
-    return " and ".join(f"{amplitude:+g} V" for amplitude in pulses(mode))
+    return " and ".join(f"{amplitude:+g} V" for amplitude in mode.ends())
 
 
 def record(folder, out, seconds):
@@ -409,7 +395,7 @@ def main():
     args = parser.parse_args()
     if args.command == "modes":
         for mode in MODES:
-            print(f"{mode.name} {mode.vblp:g} {mode.vbln:g} " + ",".join(f"{amplitude:g}" for amplitude in pulses(mode)))
+            print(f"{mode.name} {mode.vblp:g} {mode.vbln:g} " + ",".join(f"{amplitude:g}" for amplitude in mode.ends()))
     else:
         record(args.folder, args.out, args.seconds)
 

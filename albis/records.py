@@ -14,19 +14,24 @@ from albis.inl import worst
 from albis.modes import MODES
 from albis.plot import pyplot
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)((?:\s+(?:at|from|to)=\s*\S+)*)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
-def figures(log):
-    """Figures that a deck printed as 'name = number', each name with its values in order."""
+def figures(log, measured=False):
+    """Figures that a deck printed as 'name = number', each name with its values in order.
+
+    With measured set, the lines of ngspice's meas (a number followed by at=
+    or from= and to=) count as well.
+    """
     path = Path(log)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
-        if not match:
+        if not match or (match[3] and not measured):
             continue
         try:
             value = float(match[2])

@@ -44,26 +44,20 @@ def test_pulse_train_from_raw(simulated):
     assert slope == pytest.approx(2.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["negative_rising", "negative_falling"])
-def test_negative_train_keeps_its_inl(simulated, name):
-    print(f"inl: {name}", flush=True)
-    inputs, outputs = inl.pulse_train(simulated / f"{name}.raw", 2e-6, 2.5e-6, 8)
-    assert sorted(inputs) == pytest.approx(-0.7 + np.arange(8) * 0.1, abs=1e-5)
-    inl.check_train(inputs, 0.0, -0.7)
-    percent, slope, _ = inl.inl(inputs, outputs)
-    assert percent == pytest.approx(0.434524, rel=2e-3)
-    assert slope == pytest.approx(2.0, rel=1e-3)
+# Trains of tests/cases: name, programmed first and last amplitude, INL and slope tolerance
+SIGNED_TRAINS = [("negative_rising", 0.0, -0.7, 0.434524, 1e-3), ("negative_falling", 0.0, -0.7, 0.434524, 1e-3),
+                 ("mixed_rising", -0.35, 0.35, 0.363095, 1e-2), ("mixed_falling", -0.35, 0.35, 0.363095, 1e-2)]
 
 
-@pytest.mark.parametrize("name", ["mixed_rising", "mixed_falling"])
-def test_mixed_train_keeps_its_inl(simulated, name):
+@pytest.mark.parametrize("name, first, last, expected, slope_tolerance", SIGNED_TRAINS)
+def test_signed_train_keeps_its_inl(simulated, name, first, last, expected, slope_tolerance):
     print(f"inl: {name}", flush=True)
     inputs, outputs = inl.pulse_train(simulated / f"{name}.raw", 2e-6, 2.5e-6, 8)
-    assert sorted(inputs) == pytest.approx(-0.35 + np.arange(8) * 0.1, abs=1e-5)
-    inl.check_train(inputs, -0.35, 0.35)
+    assert sorted(inputs) == pytest.approx(min(first, last) + np.arange(8) * 0.1, abs=1e-5)
+    inl.check_train(inputs, first, last)
     percent, slope, _ = inl.inl(inputs, outputs)
-    assert percent == pytest.approx(0.363095, rel=2e-3)
-    assert slope == pytest.approx(2.0, rel=1e-2)
+    assert percent == pytest.approx(expected, rel=2e-3)
+    assert slope == pytest.approx(2.0, rel=slope_tolerance)
 
 
 def test_train_read_with_one_sign_fails():

@@ -36,11 +36,11 @@ def test_header_reads_corner_and_parameters():
     assert params == {"vdd": 3.0, "amp": 1.4, "devices": 0.0, "vbln": 1.9, "vblp": 0.5}
 
 
-def test_pulses_take_each_end_away_from_the_baseline():
-    assert ranges.pulses(mode("positive")) == [0.7]
-    assert ranges.pulses(mode("negative")) == [-0.7]
-    assert ranges.pulses(mode("bipolar")) == [0.35, -0.35]
-    assert ranges.pulses(mode("wide")) == [1.4]
+def test_mode_ends_lie_away_from_the_baseline():
+    assert mode("positive").ends() == [0.7]
+    assert mode("negative").ends() == [-0.7]
+    assert mode("bipolar").ends() == [0.35, -0.35]
+    assert mode("wide").ends() == [1.4]
 
 
 def test_missing_margin_fails(tmp_path):

@@ -67,6 +67,14 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 **Testbenches seven times slower with the networks drawn.** Magic extracts the body of every rppd unit as a net of its own, joined to the rest only through capacitance, and signoff's netlist holds each such net to ground through 1e15 Ohm. The drawn albis_fda_rnet brought 109 of them into the converter. At that conductance, far below gmin, the matrix is so ill-conditioned that the ac testbench at tt took 14.6 s instead of 1.9 s, and the first sign-off run with every leaf drawn spent 22 minutes in its spec check and timed out in inl and noise at ss_cold. The project's extraction now holds the floating nets at 1e12 Ohm, gmin's level, which gave the same gain and bandwidth to six digits. The body capacitance itself is kept, so signoff still accepts the file against Magic's wiring.
 
+**INL of negative pulses read as 0 %.** The INL measurement read every peak with the positive sign, so each pulse of a negative train read about 0 V and the train's INL read 0.0000 % against a true 0.4898 % (design review, finding 18). Each pulse is now measured with the sign of its source's largest excursion, and the measurement fails when the inputs do not reach both ends of the range that the testbench writes with its waves.
+
+**Pin currents missing from the mode record.** The pulse testbench gave the pin currents only by meas, whose lines end in from= or at=, and the record reads only plain 'name = number' lines, so the first `make modes` stopped with no pin current at tt. The testbench now prints them.
+
+**Negative settling time after a mode change.** The mode-change testbench took the last time the error fell through 30 mV as the settling. Where the outputs never came back, that crossing lay before the pins arrived and gave -8.2 us. It now prints settled_by_end = 0 and no settling time when the error is still above 30 mV at the end, and 0 when it never left 30 mV. A 100 us run also timed out at ss_cold with the machine loaded, so the run is 60 us with a 10 ns step.
+
+**Overload that did not overload.** The first overload testbench raised the overloaded front ends by 1.4 V, twice full scale, and the outputs stayed 127 mV or more from the rails, so the record showed channels that were still linear. The front ends now rise by 1.8 V, to the 3.0 V rail of the lowest supply, which puts OUTN of each overloaded channel within 9 mV of ground.
+
 ## Behavioural model
 
 **Peaks 3.7 % high with two real poles (tt).** The first fit gave the model two real poles, fitted to the complex response from the front-end source. The converter's response is flat to within 0.03 % up to 1 MHz and carries about 16 ns of excess phase from its three stages, so the fit put both poles at 16.9 MHz and raised the gain to 2.085 to follow the phase. The model's pulses came out 3.7 % above the transistors'. The poles are now a pair with a natural frequency and a quality factor, fitted to the magnitude alone down to 6 dB below the low-frequency gain, since a delay moves a pulse in time and not in height. The error fell to 0.15 to 0.20 % at the four corners.
