@@ -16,7 +16,7 @@ Read on 2026-12-22 from the file times of the `signoff run signoff/albis.toml` r
 | baseline | 5 s a sample | 30 samples a corner |
 | ac | 3 s | |
 
-`.ci/run` on a clean clone of commit 98f1f94 with an empty HOME took 8 min 31 s on 8 cores, with the six analog configurations running beside the converter's, and its spec check took 401 s. The modes' 15 rows (gain, INL, noise and both baselines of the negative, bipolar and wide modes at four corners) added about 3 minutes to the 5 min 27 s that `.ci/run` took at 37dd8e7. A whole `signoff run signoff/albis.toml` took 8 min 49 s in the run recorded in runs/corners.md (commit 5b1b202), while `make modes` ran beside it.
+`.ci/run` on a clean clone of commit 73acc6a with an empty HOME and CI=true took 8 min 06 s on 8 cores (8 min 31 s at 98f1f94), with the six analog configurations running beside the converter's, and at 98f1f94 its spec check took 401 s. The modes' 15 rows (gain, INL, noise and both baselines of the negative, bipolar and wide modes at four corners) added about 3 minutes to the 5 min 27 s that `.ci/run` took at 37dd8e7. A whole `signoff run signoff/albis.toml` took 8 min 49 s in the run recorded in runs/corners.md (commit 5b1b202), while `make modes` ran beside it.
 
 The first sign-off run with albis_ni drawn simulated signoff's netlists finger by finger (497 MOS instances in albis_fda and 236 in each albis_ni). Its spec check took 21 minutes and timed out in the startup, quad_pulse and quad_baseline testbenches and in loop_fda at ss_cold. The project's extraction merges each device's fingers, which brought the run down to about 4 minutes.
 
