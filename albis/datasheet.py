@@ -216,11 +216,14 @@ def modes_section(rows, modes, records, stamp, runs):
         "",
         *markdown(found["Pin currents"][0]),
         "",
-        "Move VBLP and VBLN together when you change the mode. One pin alone steps the FDA's common-mode "
+        "Move VBLP and VBLN at the same instant when you change the mode, for example by one simultaneous update "
+        "of a two-channel DAC. One pin alone steps the FDA's common-mode "
         "reference by half its own step, up to 350 mV. Most changes with one pin 10 us ahead of the other still "
         "settle within a microsecond, but between the positive and the negative mode the pins can sit at 1.55 V "
-        "together in between. There the servo's trim runs to its end, and at ss_cold the common mode is then left "
-        "outside the servo's window, which freezes it with both outputs about 124 mV off their pins. The slowest "
+        "together in between. There the servo's trim runs to its end, and the common mode can then be left "
+        "outside the servo's window, which freezes it with both outputs off their pins, about 124 mV at ss_cold in "
+        "the testbench below. Through a stiffer pin source with its 1 uF, a pin ahead freezes it at ss_hot as well. "
+        "The slowest "
         "settling of each change over the four corners, after the later pin arrives, until both outputs stay "
         "within 30 mV of their pins:",
         "",
@@ -357,13 +360,17 @@ def write(args):
         "| VBLN | in the positive mode, sources up to 115 uA at rest and reverses above about 1.2 times full scale; twice that in the wide mode | 1.55 V (the mode sets it, see Modes), 10 Ohm or less at DC, 15 nV/rtHz or less, 10 uF at the pin where front ends can be overloaded, 1 uF or more otherwise |",
         "| IREF | 10 uA into the pin | a high-impedance current source |",
         "| OUTP, OUTN | | the link: up to 5 pF to VSS on each and 100 kOhm between them |",
-        "| VDD, VSS | | 3.0 to 3.6 V, decoupled at the pins |",
+        "| VDD, VSS | | 3.0 to 3.6 V, decoupled at the pins, brought up from 0 V without a pause |",
         "",
         "INREF, VBLP and VBLN are reference inputs that carry signal current, like the reference pins of an ADC. "
         "Their source impedance becomes gain error, baseline error and crosstalk, and their noise reaches the outputs: "
         "VBLN - VBLP at a gain of 1 and INREF at a gain of 2. The source on VBLP and VBLN must both source and sink. "
         "While VDD is off, keep every input below VDD + 0.3 V, because the resistor networks would otherwise "
         "back-power VDD through the output devices.",
+        "",
+        "A supply that pauses below 3.0 V on its way up, or sags below 3.0 V and steps back, can leave the "
+        "common-mode servo frozen with both outputs well above their pins. Take VDD and every input down to 0 V "
+        "and bring them up again to clear it.",
         "",
         "## Specification",
         "",

@@ -18,7 +18,7 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 **Common-mode phase margin 45 to 50 deg.** VCMS carried 1.3 pF of CMFB and servo gates against 0.5 pF of bypass across RS. A smaller CMFB pair and 0.75 pF of bypass give 61 to 66 deg.
 
-**Common-mode servo frozen after one pin moved alone (ss_cold).** Changing from the positive to the negative mode with VBLP moved 10 us before VBLN holds both pins at 1.55 V in between, so the FDA's common-mode reference steps 350 mV up and the servo's trim runs to its end. When VBLN then falls to 0.85 V, the CMFB alone leaves the common mode 124 mV high, outside the servo's 50 mV window, so the servo stays frozen and both outputs stay about 124 mV off their pins at the end of the 60 us run. The reverse change with VBLN first does the same, and no other corner or change does (runs/modes.md). The same changes settle within 0.1 us when both pins move together. The circuit is not changed, since the window is what stops the servo from trimming against a held output. The datasheet asks for the pins to move together.
+**Common-mode servo frozen after one pin moved alone (ss_cold).** Changing from the positive to the negative mode with VBLP moved 10 us before VBLN holds both pins at 1.55 V in between, so the FDA's common-mode reference steps 350 mV up and the servo's trim runs to its end. When VBLN then falls to 0.85 V, the CMFB alone leaves the common mode 124 mV high, outside the servo's 50 mV window, so the servo stays frozen and both outputs stay about 124 mV off their pins at the end of the 60 us run. The reverse change with VBLN first does the same, and no other corner or change does through the testbench's bare 10 Ohm pins, while ss_hot does through a stiffer source with 1 uF (runs/modes.md). The same changes settle within 0.1 us when both pins move together. The circuit is not changed, since the window is what stops the servo from trimming against a held output. The datasheet asks for the pins to move together.
 
 ## albis_fda layout
 
