@@ -26,7 +26,7 @@ The datasheet, doc/datasheet.md, gives the pins and their requirements, the spec
 
 <!-- results table: written by make datasheet (albis/datasheet.py) -->
 
-From `signoff run signoff/albis.toml`, 2026-12-22, commit 5b1b202 (runs/corners.md). The full table, with the quad's rows, is in doc/datasheet.md.
+From `signoff run signoff/albis.toml`, 2026-12-23, commit 60c5255 (runs/corners.md). The full table, with the quad's rows, is in doc/datasheet.md.
 
 | Row | Name | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|

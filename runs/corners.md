@@ -1,6 +1,6 @@
 # Corners
 
-Made by `make corners` on 2026-12-22, commit 5b1b202: `signoff run signoff/albis.toml` took 8 min 49 s and ended with `SIGNOFF PASS albis: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The table is the one that signoff wrote. Every row simulates the project's extraction of every leaf.
+Made by `make corners` on 2026-12-23, commit 60c5255: `signoff run signoff/albis.toml` took 15 min 15 s and ended with `SIGNOFF PASS albis: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The table is the one that signoff wrote. Every row simulates the project's extraction of every leaf.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
