@@ -18,7 +18,9 @@ Each failure met while the first cut of the converter was built, with its cause 
 
 **Common-mode phase margin 45 to 50 deg.** VCMS carried 1.3 pF of CMFB and servo gates against 0.5 pF of bypass across RS. A smaller CMFB pair and 0.75 pF of bypass give 61 to 66 deg.
 
-**Common-mode servo frozen after one pin moved alone (ss_cold).** Changing from the positive to the negative mode with VBLP moved 10 us before VBLN holds both pins at 1.55 V in between, so the FDA's common-mode reference steps 350 mV up and the servo's trim runs to its end. When VBLN then falls to 0.85 V, the CMFB alone leaves the common mode 124 mV high, outside the servo's 50 mV window, so the servo stays frozen and both outputs stay about 124 mV off their pins at the end of the 60 us run. The reverse change with VBLN first does the same, and no other corner or change does through the testbench's bare 10 Ohm pins, while ss_hot does through a stiffer source with 1 uF (runs/modes.md). The same changes settle within 0.1 us when both pins move together. The circuit is not changed, since the window is what stops the servo from trimming against a held output. The datasheet asks for the pins to move together.
+**Common-mode servo frozen after one pin moved alone (ss_cold).** Changing from the positive to the negative mode with VBLP moved 10 us before VBLN holds both pins at 1.55 V in between, so the FDA's common-mode reference steps 350 mV up and the servo's trim runs to its end. When VBLN then falls to 0.85 V, the CMFB alone leaves the common mode 124 mV high, outside the servo's 50 mV window, so the servo stays frozen and both outputs stay about 124 mV off their pins at the end of the 60 us run. The reverse change with VBLN first does the same, and no other corner or change does through the testbench's bare 10 Ohm pins (runs/modes.md), while ss_hot does through a stiffer source with 1 uF. The same changes settle within 0.1 us when both pins move together. The circuit is not changed, since the window is what stops the servo from trimming against a held output. The datasheet asks for the pins to move at the same instant.
+
+**Common-mode servo frozen after the supply paused below 3.0 V.** Near 2.5 to 2.6 V of VDD the servo's working point sits higher than at 3.3 V, so when VDD pauses there on its way up, or sags there and steps back faster than the servo follows, the FDA's common mode leaves the servo's window and the servo holds the old trim, with both outputs well above their pins until the next power-up. Transient runs on the extraction of every leaf, not recorded in runs/, left them 267 to 386 mV off over the four corners, 1 ms after a 100 us pause at 2.5 V. Ramps from 0 V without a pause settle, and taking VDD and every input to 0 V clears the state. The circuit is not changed, for the same reason as above and because the supply lies outside 3.0 to 3.6 V; the datasheet asks for VDD to come up from 0 V without a pause.
 
 ## albis_fda layout
 
